@@ -1,0 +1,152 @@
+"""Waveform measurements shared by the loop benches."""
+import math
+import re
+
+import numpy as np
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(ValueError):
+    """A waveform or log that cannot give the figure asked for."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header or not rows:
+        raise MeasureError(f"{path}: no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape} does not match header {header}")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing {missing}")
+    return columns
+
+
+def read_figures(text):
+    """Every 'name = number' line of an ngspice log."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def crossings(time, value, level=0.0, edge="rise"):
+    """Linearly interpolated times where value crosses level on the given edge."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.size != value.size or time.size < 2:
+        raise MeasureError("crossings need two equal arrays of at least two points")
+    if edge == "rise":
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+
+
+def cycle_phase(cycle_times, at):
+    """VCO cycles elapsed at the times 'at', interpolated between rising crossings."""
+    cycle_times = np.asarray(cycle_times, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if cycle_times.size < 2:
+        raise MeasureError("fewer than two VCO cycles")
+    if at.min() < cycle_times[0] or at.max() > cycle_times[-1]:
+        raise MeasureError("a reference edge lies outside the VCO record")
+    return np.interp(at, cycle_times, np.arange(cycle_times.size, dtype=float))
+
+
+def period_frequency(cycle_times, edges):
+    """Frequency averaged over each reference period: (mid times, frequencies in Hz)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("fewer than two reference edges")
+    phase = cycle_phase(cycle_times, edges)
+    return (edges[:-1] + edges[1:]) / 2, np.diff(phase) / np.diff(edges)
+
+
+def settling_time(times, freqs, target, tolerance, until):
+    """Time at which the frequency last enters target +- tolerance and stays there to 'until'.
+
+    The crossing is interpolated between the last period outside the band and the first
+    inside it. Fails if the record ends before 'until' or is outside the band at its end.
+    """
+    times = np.asarray(times, dtype=float)
+    error = np.abs(np.asarray(freqs, dtype=float) - target)
+    if times.size == 0 or times[-1] < until - (times[-1] - times[-2] if times.size > 1 else 0):
+        raise MeasureError(f"record ends at {times[-1] if times.size else 0:.3e} s, before {until:.3e} s")
+    inside = error <= tolerance
+    window = times <= until
+    if not inside[window][-1]:
+        raise MeasureError("frequency is outside the band at the end of the record")
+    outside = np.nonzero(~inside & window)[0]
+    if outside.size == 0:
+        return float(times[0])
+    last = outside[-1]
+    e0, e1 = error[last], error[last + 1]
+    t0, t1 = times[last], times[last + 1]
+    return float(t0 + (t1 - t0) * (e0 - tolerance) / (e0 - e1))
+
+
+def mean_frequency(cycle_times, start, stop):
+    """Mean frequency from VCO cycles between two times."""
+    phase = cycle_phase(cycle_times, [start, stop])
+    return float((phase[1] - phase[0]) / (stop - start))
+
+
+def secant(v1, f1, v2, f2, target):
+    """Control voltage that gives the target frequency, from two points."""
+    if f1 == f2:
+        raise MeasureError("equal frequencies at two control voltages")
+    return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+
+
+def check_start(vctrl, vz, vlock, offset=0.060):
+    """Start of the settling record: vctrl 57 to 60 mV off, vz within 2 mV of vlock."""
+    control = abs(vctrl - vlock)
+    stored = abs(vz - vlock)
+    problems = []
+    if not offset - 0.003 <= control <= offset:
+        problems.append(f"Vctrl is {control * 1e3:.2f} mV off, not {offset * 1e3 - 3:.0f} to {offset * 1e3:.0f} mV")
+    if stored >= 0.002:
+        problems.append(f"Vz is {stored * 1e3:.2f} mV off, not under 2 mV")
+    return problems
+
+
+def power(time, current, vdd, start, stop):
+    """Mean supply power in W from a supply current record between two times."""
+    time = np.asarray(time, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise MeasureError("too few points for power")
+    return float(vdd * np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees at the first unity crossing of a complex loop gain."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(loop_gain)
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never crosses unity")
+    k = below[0]
+    x0, x1 = math.log(freq[k]), math.log(freq[k + 1])
+    m0, m1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
+    crossing = x0 + (x1 - x0) * (0 - m0) / (m1 - m0)
+    phase = np.unwrap(np.angle(loop_gain))
+    at = np.interp(crossing, [x0, x1], [phase[k], phase[k + 1]])
+    return float(180.0 + math.degrees(at)), float(math.exp(crossing))
