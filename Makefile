@@ -24,7 +24,8 @@ $(LOGIC): $(RTL)
 
 sim: all
 	signoff sim signoff/chortune.toml settle --corner tt
-	$(PYTHON) benches/plot_settle.py build/signoff/chortune.sim.settle/spec/settle/tt/settle.dat doc/plots/settle_tt.png
+	mkdir -p doc/plots
+	$(PYTHON) benches/plot_settle.py build/signoff/chortune.sim.settle/spec/settle/tt/settle.dat 2444 doc/plots/settle_tt.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -9,11 +9,11 @@ module logic_tb;
   logic       ref_clk = 1'b0, divclk = 1'b0, en = 1'b0, force_band = 1'b0;
   logic [1:0] chan = 2'd1;
   logic [3:0] band_in = 4'd0;
-  logic [9:0] outputs, delayed;
+  logic [17:0] outputs, delayed;
 
-  wire fdiv = delayed[9], mc = delayed[8], hold = delayed[7], pump_en = delayed[6];
-  wire [3:0] band = delayed[5:2];
-  wire cal_done = delayed[1], chan_error = delayed[0];
+  wire fdiv = delayed[17], mc = delayed[16], hold = delayed[15], pump_en = delayed[14];
+  wire [3:0] band = delayed[13:10];
+  wire cal_done = delayed[9], chan_error = delayed[8];
 
   int   failures = 0;
   real  ref_phase = 0.0;

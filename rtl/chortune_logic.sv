@@ -1,7 +1,7 @@
 // d_cosim top of the Chortune logic: one input and one output vector, since vlnggen reorders ports.
 module chortune_logic (
   input  logic [9:0] i,
-  output logic [9:0] o
+  output logic [17:0] o
 );
 
   logic       ref_clk, divclk, en, force_band;
@@ -12,7 +12,8 @@ module chortune_logic (
   logic [7:0] count;
 
   assign {ref_clk, divclk, en, chan, force_band, band_in} = i;
-  assign o = {fdiv, mc, hold, pump_en, band, cal_done, chan_error};
+  // count is brought out for the search testbench only
+  assign o = {fdiv, mc, hold, pump_en, band, cal_done, chan_error, count};
 
   // en resets everything directly. It must be driven from the reference clock domain,
   // because a synchroniser here would delay a forced release past the first reference edge.

@@ -121,3 +121,35 @@ def test_wrdata_reading(tmp_path):
 def test_figures_from_a_log():
     text = "junk\nf_ghz = 2.444\nnote: x\nerror_khz=-3.5e1\n"
     assert measure.read_figures(text) == {"f_ghz": 2.444, "error_khz": -35.0}
+
+
+def test_loop_worst_margin_in_both_orders():
+    import loop
+
+    freq = np.logspace(4, 9, 801)
+    s = 2j * np.pi * freq
+    rz, cz, cp = 23e3, 40e-12, 1.3e-12
+    impedance = (1 + s * rz * cz) / (s * (cz + cp) * (1 + s * rz * cz * cp / (cz + cp)))
+    icp = {0.5: 150e-6, 0.8: 150e-6, 1.1: 150e-6}
+    low_gain = {(3, 0.8): 90e6, (7, 0.5): 180e6}
+    high_gain = {(7, 0.5): 180e6, (3, 0.8): 900e6}
+    for kvco in (low_gain, high_gain, dict(reversed(list(low_gain.items())))):
+        result = loop.margins(freq, impedance, kvco, icp)
+        key, (margin, _) = loop.worst(result)
+        assert margin == min(value[0] for value in result.values())
+    assert loop.worst(loop.margins(freq, impedance, low_gain, icp))[0] == (3, 0.8)
+    assert loop.worst(loop.margins(freq, impedance, high_gain, icp))[0] == (3, 0.8)
+
+
+def test_loop_margin_near_the_design_point():
+    import loop
+
+    freq = np.logspace(4, 9, 2001)
+    s = 2j * np.pi * freq
+    rz, cz, cp = 23e3, 40e-12, 1.3e-12
+    impedance = (1 + s * rz * cz) / (s * (cz + cp) * (1 + s * rz * cz * cp / (cz + cp)))
+    result = loop.margins(freq, impedance, {(0, 0.8): 180e6}, {0.8: 150e-6})
+    margin, crossing = result[(0, 0.8)]
+    # 70 degrees of filter phase less about 7 degrees of sampling delay at 1 MHz
+    assert crossing == pytest.approx(1e6, rel=0.15)
+    assert margin == pytest.approx(63, abs=2.5)

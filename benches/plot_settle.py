@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Frequency against time of a settle run, averaged over each reference period."""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import loop_run  # noqa: E402
+import measure  # noqa: E402
+
+
+def main():
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_settle.py SETTLE.dat CHANNEL_MHZ OUT.png")
+    data = measure.read_wrdata(sys.argv[1], ["time", "v(xtop.ref)", "v(xtop.vctrl)"])
+    channel = float(sys.argv[2]) * 1e6
+    half = float(np.max(data["v(xtop.ref)"])) / 2
+    edges = measure.crossings(data["time"], data["v(xtop.ref)"], half, "rise")[1:]
+    mids, freqs = measure.period_frequency(loop_run.vco_cycles(data), edges)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    top.plot(mids * 1e6, (freqs - channel) / 1e3, marker=".")
+    top.axhspan(-100, 100, color="0.9")
+    top.set_ylabel("f - channel (kHz)")
+    top.set_ylim(-2000, 2000)
+    top.grid(True)
+    bottom.plot(data["time"] * 1e6, data["v(xtop.vctrl)"])
+    bottom.set_ylabel("Vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(True)
+    top.set_title(f"Settling at {channel / 1e6:.0f} MHz, transistors at tt")
+    figure.tight_layout()
+    figure.savefig(sys.argv[3])
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Start-up after enable: bias, VCO amplitude and Vctrl held at the hold voltage."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+
+ENABLE = 20e-9
+STOP = 800e-9
+SAVED = ["v(tank_p)", "v(tank_n)", "v(vctrl)", "v(vz)", "i(vsup)"]
+
+DECK = """* chortune start-up from enable
+.include {header}
+.include {netlist}
+xbias en ivco ibuf icml icp iota vvar vdd 0 bias
+xvco vctrl vvar band3 band2 band1 band0 tank_p tank_n ivco vdd 0 vco
+xcoil tank_p tank_n vdd coil
+xvcobuf tank_p tank_n ibuf pre_p pre_n lo_p lo_n vdd 0 vcobuf
+xfilter vctrl vz 0 filter
+xhold hold vctrl vz vdd 0 vhold
+xlogicbuf 0 0 hold_l 0 band3_l band2_l band1_l band0_l 0
++ fdiv mc hold pump_en band3 band2 band1 band0 divclk_l vdd 0 logicbuf
+vsup vdd 0 {vdd}
+
+* loads of the blocks left out
+ricml icml vdd 10k
+ricp icp vdd 20k
+riota iota vdd 50k
+cpre_p pre_p 0 30f
+cpre_n pre_n 0 30f
+clo_p lo_p 0 50f
+clo_n lo_n 0 50f
+
+* enable and hold from the logic, band 8
+ven en_source 0 pwl(0 0 {enable} 0 {enable_end} {vdd})
+ren en_source en 1k
+vhold_l hold_l 0 {vdd}
+vband3 band3_l 0 {vdd}
+vband2 band2_l 0 0
+vband1 band1_l 0 0
+vband0 band0_l 0 0
+
+.ic v(vctrl)=0 v(vz)=0
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save {saved}
+tran 10p {stop} 0 20p
+wrdata {out} {saved}
+.endc
+.end
+"""
+
+
+def ready_time(time, tank, vctrl, icurrent, vdd, enable):
+    """Latest of: supply current, tank amplitude and Vctrl reaching their final values."""
+    after = time >= enable
+    final_window = time >= time[-1] - 100e-9
+    hold = float(np.mean(vctrl[final_window]))
+    settled_v = np.nonzero(after & (np.abs(vctrl - hold) > 5e-3))[0]
+    t_vctrl = time[settled_v[-1] + 1] if settled_v.size else enable
+
+    peaks = measure.crossings(time, np.gradient(tank, time), 0.0, "fall")
+    if peaks.size < 20:
+        raise measure.MeasureError("the VCO did not start")
+    amplitude = np.interp(peaks, time, tank)
+    final_amp = float(np.mean(amplitude[peaks >= time[-1] - 100e-9]))
+    low = np.nonzero(np.abs(amplitude - final_amp) > 0.05 * final_amp)[0]
+    t_amp = peaks[low[-1] + 1] if low.size and low[-1] + 1 < peaks.size else peaks[0]
+
+    current = np.abs(icurrent)
+    final_i = float(np.mean(current[final_window]))
+    # supply current ripples at the VCO frequency, so judge a moving average over 1 ns
+    step = max(1, int(round(1e-9 / np.median(np.diff(time)))))
+    total = np.concatenate([[0.0], np.cumsum(current)])
+    index = np.arange(current.size)
+    first = np.maximum(index - step + 1, 0)
+    smooth = (total[index + 1] - total[first]) / (index + 1 - first)
+    off = np.nonzero(after & (np.abs(smooth - final_i) > 0.05 * final_i))[0]
+    t_current = time[off[-1] + 1] if off.size else enable
+    return {
+        "vctrl_us": (t_vctrl - enable) * 1e6,
+        "amplitude_us": (t_amp - enable) * 1e6,
+        "current_us": (t_current - enable) * 1e6,
+        "ready_us": (max(t_vctrl, t_amp, t_current) - enable) * 1e6,
+        "hold_v": hold,
+        "amplitude_v": final_amp / 2,
+        "current_ma": final_i * 1e3,
+    }
+
+
+def main():
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+    out = folder / "startup.dat"
+    saved = " ".join(SAVED)
+    (folder / "startup.sp").write_text(DECK.format(
+        header=header, netlist=netlist, vdd=vdd, enable=ENABLE, enable_end=ENABLE + 0.1e-9,
+        stop=STOP, saved=saved, out=out))
+    run = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "startup.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not out.exists():
+        raise SystemExit("ngspice failed: see startup.log")
+    data = measure.read_wrdata(out, ["time"] + SAVED)
+    figures = ready_time(data["time"], data["v(tank_p)"] - data["v(tank_n)"], data["v(vctrl)"],
+                         data["i(vsup)"], vdd, ENABLE)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,85 @@
+* Chortune bias, Vgs over a res_high_po
+
+.subckt bias en ivco ibuf icml icp iota vvar vdd vss
+
+* enable inverter
+* minimum inverter, drives only gates
+xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum inverter
+xinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* core
+* The core current is Vgs(xnref) / R. R has the width of Rz in the loop filter, so
+* Icp Rz follows only Vgs and not the resistor corner.
+* 6.25 uA into xnref, 1:4 to the unit
+xpsense sense gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, 25 uA at 2 uA/um, gm/ID 10
+xpres ref gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* unit
+xpdiode gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 6.25 uA, gm/ID 16, weak inversion so that Vgs falls when hot
+xnref sense ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 25 uA, gm/ID 7, keeps the loop gain low
+xnloop gate_p sense vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 26 kOhm, 0.65 V at 25 uA
+xrref ref vss vss sky130_fd_pr__res_high_po w=1.41 l=110
+
+* The crossover is about gm(xnref) gm(xnloop) R / (2 pi C), so the sense node needs
+* about 6 pF to keep it near 12 MHz, below the gate_p pole.
+xcc sense vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+
+* start-up
+* detect stays low until the core mirrors current into it, and while it is low
+* xkick lifts the sense node.
+* 25 uA unit, overrides xdetsink
+xdet detect gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* about 10 uA, long and weak
+xdetsink detect en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds detect high while disabled
+xdetoff detect en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* charges the 6 pF sense node in about 30 ns
+xkick sense detect vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* disable
+* pulls gate_p to vdd, so every output is off
+xoffp gate_p en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds xnloop off
+xoffn sense en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* outputs
+* 50 uA, 2:1 to the unit
+xpvco ivco gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 25 uA, 1:1
+xpbuf ibuf gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 50 uA, 2:1
+xpcml icml gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 25 uA, 1:1
+xpcp icp gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 10 uA into the OTA diode, width set in simulation (4.8 um gave 11.2 uA)
+xpota iota gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+
+* vvar divider
+* switch, 3 kOhm against 740 kOhm
+xpvar var_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 11/18 of vdd from equal 41 kOhm units, 1.1 V at 1.8 V, 2.4 uA
+* The varactor C-V slope is centred on Vctrl = 0.8 V with its gates 0.3 V above that.
+xrtop0 var_top var_1 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrtop1 var_1 var_2 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrtop2 var_2 var_3 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrtop3 var_3 var_4 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrtop4 var_4 var_5 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrtop5 var_5 var_6 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrtop6 var_6 vvar vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow0 vvar var_low1 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow1 var_low1 var_low2 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow2 var_low2 var_low3 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow3 var_low3 var_low4 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow4 var_low4 var_low5 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow5 var_low5 var_low6 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow6 var_low6 var_low7 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow7 var_low7 var_low8 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow8 var_low8 var_low9 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow9 var_low9 var_low10 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrlow10 var_low10 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+.ends bias
