@@ -116,8 +116,12 @@ vset set 0 0.8
 rset set vctrl 1g
 iac 0 vctrl dc 0 ac 1
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 40 10k 1g
-wrdata {out} vr(vctrl) vi(vctrl)
+let zr = real(v(vctrl))
+let zi = imag(v(vctrl))
+wrdata {out} zr zi
 .endc
 .end
 """
@@ -186,8 +190,8 @@ def pump_currents(folder, header, netlist, vdd):
 def filter_impedance(folder, header, netlist, vdd):
     out = folder / "filter.dat"
     run(folder, "filter", FILTER_DECK.format(header=header, netlist=netlist, vdd=vdd, out=out))
-    data = measure.read_wrdata(out, ["frequency", "vr(vctrl)", "vi(vctrl)"])
-    return data["frequency"], data["vr(vctrl)"] + 1j * data["vi(vctrl)"]
+    data = measure.read_wrdata(out, ["frequency", "zr", "zi"])
+    return data["frequency"], data["zr"] + 1j * data["zi"]
 
 
 def margins(freq, impedance, kvco, icp, divide=DIVIDE, fref=FREF):

@@ -50,8 +50,8 @@ def main():
 
     stop = 3.45e-6
     mid = corner.vdd / 2
-    data = loop_run.simulate(corner, "search", code=0, stop=stop, vctrl=mid, vz=mid, closed=True,
-                             channel=CHANNEL, force=False,
+    data = loop_run.simulate(corner, "search", code=0, stop=stop, vctrl=mid, vz=mid, mode="search",
+                             channel=CHANNEL,
                              extra=BAND_NODES + ["v(cal_done)"] + COUNT_NODES, max_step=MAX_STEP)
     vdd = corner.vdd
     time_axis = data["time"]

@@ -59,13 +59,31 @@ wrdata {out} {saved}
 """
 
 
+def moving_average(time, values, span):
+    """Trailing mean over 'span' seconds, for records with ripple at the VCO frequency."""
+    step = max(1, int(round(span / np.median(np.diff(time)))))
+    total = np.concatenate([[0.0], np.cumsum(values)])
+    index = np.arange(values.size)
+    first = np.maximum(index - step + 1, 0)
+    return (total[index + 1] - total[first]) / (index + 1 - first)
+
+
+def last_entry(time, outside, what):
+    """Time of the first sample after the last one outside the band."""
+    if outside.size and outside[-1] + 1 >= time.size:
+        raise measure.MeasureError(f"{what} has not settled at the end of the record")
+    return time[outside[-1] + 1] if outside.size else None
+
+
 def ready_time(time, tank, vctrl, icurrent, vdd, enable):
     """Latest of: supply current, tank amplitude and Vctrl reaching their final values."""
     after = time >= enable
     final_window = time >= time[-1] - 100e-9
+    # Vctrl carries a ripple at twice the VCO frequency from the varactor wells
+    vctrl = moving_average(time, vctrl, 2e-9)
     hold = float(np.mean(vctrl[final_window]))
     settled_v = np.nonzero(after & (np.abs(vctrl - hold) > 5e-3))[0]
-    t_vctrl = time[settled_v[-1] + 1] if settled_v.size else enable
+    t_vctrl = last_entry(time, settled_v, "Vctrl") or enable
 
     peaks = measure.crossings(time, np.gradient(tank, time), 0.0, "fall")
     if peaks.size < 20:
@@ -73,18 +91,13 @@ def ready_time(time, tank, vctrl, icurrent, vdd, enable):
     amplitude = np.interp(peaks, time, tank)
     final_amp = float(np.mean(amplitude[peaks >= time[-1] - 100e-9]))
     low = np.nonzero(np.abs(amplitude - final_amp) > 0.05 * final_amp)[0]
-    t_amp = peaks[low[-1] + 1] if low.size and low[-1] + 1 < peaks.size else peaks[0]
+    t_amp = last_entry(peaks, low, "the VCO amplitude") or peaks[0]
 
     current = np.abs(icurrent)
     final_i = float(np.mean(current[final_window]))
-    # supply current ripples at the VCO frequency, so judge a moving average over 1 ns
-    step = max(1, int(round(1e-9 / np.median(np.diff(time)))))
-    total = np.concatenate([[0.0], np.cumsum(current)])
-    index = np.arange(current.size)
-    first = np.maximum(index - step + 1, 0)
-    smooth = (total[index + 1] - total[first]) / (index + 1 - first)
+    smooth = moving_average(time, current, 1e-9)
     off = np.nonzero(after & (np.abs(smooth - final_i) > 0.05 * final_i))[0]
-    t_current = time[off[-1] + 1] if off.size else enable
+    t_current = last_entry(time, off, "the supply current") or enable
     return {
         "vctrl_us": (t_vctrl - enable) * 1e6,
         "amplitude_us": (t_amp - enable) * 1e6,

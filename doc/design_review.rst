@@ -43,17 +43,19 @@ eased by any fix.
      - With the pump idle for the start-up wait, Cp shares its charge with Cz and only 1.9 mV
        of the 60 mV start remain.
      - blocker
-     - With force_band the logic releases on the first reference edge. The bench starts Cp and
-       Cz apart by the amount that one period of sharing removes and checks the state at the
-       first compared edge.
+     - With force_band the logic releases the counters and the phase detector on the first
+       reference edge after en. The settle bench holds Cp and Cz at their start voltages from
+       the bench until 1 ns before the first compared edge, so no charge is shared while the
+       pump waits, and checks the state at that edge.
      - settle bench prints ``start_vctrl_mv`` and ``start_vz_mv`` and stops outside 57 to 60 mV
        and 2 mV; ``tests/cases/start_vz_5mv.json``
    * - DR6
      - A few mV of error in Vlock moves settling by tens of percent, and a separate VCO run can
        be 150 ppm off from time-step error.
      - major
-     - Vlock is found by secant steps in open-loop runs of the same netlist with the same
-       step settings. The last 100 kHz crossing is interpolated.
+     - Vlock is interpolated between two open-loop runs of the whole netlist with the same
+       step settings, 15 mV either side of it. The oscillator's slow bias nodes start at
+       their running state. The last 100 kHz crossing is interpolated.
      - settle bench; ``tests/test_measure.py`` reads back an exponential's settling within 2%
    * - DR7
      - 15 steps over 2.29 to 2.60 GHz need S of at least 20.7 MHz, and the old landing window
@@ -100,4 +102,5 @@ eased by any fix.
      - The first divider period is trimmed to N - 14 VCO cycles so the first edges meet on
        average. The settle bench moves the reference phase until the first fdiv and
        reference edges meet within 50 ps.
-     - settle bench prints ``start_phase_ps``; logic testbench checks the first edge window
+     - settle bench prints ``start_offset_ps`` against the locked offset, a project row of
+       50 ps; logic testbench checks the first edge window

@@ -102,7 +102,7 @@ module band_search #(
     window     = (state == COUNTING);
     hold       = (state != RUNNING);
     pump_en    = (state == RUNNING);
-    band       = code;
+    band       = force_band ? band_in : code;
     cal_done   = (state == RUNNING);
     chan_error = (state == REFUSED);
   end

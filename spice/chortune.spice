@@ -1,6 +1,6 @@
 * Chortune synthesizer top level, logic outside through d_cosim bridges
 .subckt chortune ref_in en fdiv_l mc_l hold_l pump_en_l band3_l band2_l band1_l band0_l
-+ ref_l divclk_l lo_p lo_n vdd vss
++ ref_l divclk_l lo_p lo_n vctrl vz vdd vss
 
 * bias and references
 xbias en ivco ibuf icml icp iota vvar vdd vss bias

@@ -36,3 +36,16 @@ def test_no_oscillation_fails():
     time, _, vctrl, current = record(10e-9, 10e-9)
     with pytest.raises(Exception):
         startup.ready_time(time, 0 * time, vctrl, current, 1.8, 20e-9)
+
+
+def test_ripple_on_vctrl_is_averaged():
+    time, tank, vctrl, current = record(amplitude_tau=10e-9, vctrl_tau=40e-9)
+    rippled = vctrl + 0.02 * np.sin(2 * math.pi * 4.8e9 * time)
+    figures = startup.ready_time(time, tank, rippled, current, 1.8, 20e-9)
+    assert figures["vctrl_us"] == pytest.approx(40e-3 * math.log(0.9 / 5e-3), rel=0.05)
+
+
+def test_unsettled_vctrl_fails():
+    time, tank, vctrl, current = record(amplitude_tau=10e-9, vctrl_tau=400e-9)
+    with pytest.raises(Exception):
+        startup.ready_time(time, tank, vctrl + 1e-3 * time / 1e-9, current, 1.8, 20e-9)
