@@ -7,6 +7,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from oscillator import oscillator  # noqa: E402
+
 CHANNELS_MHZ = (2418, 2444, 2470)
 VCTRL_LOW = 0.5
 VCTRL_MID = 0.8
@@ -60,12 +64,8 @@ cln lo_n 0 50f
 SWEEP_BENCH = """\
 .param b3=0 b2=0 b1=0 b0=0
 
-* bias block, with the blocks it also feeds left as resistors
-xbias vdd ivco ibuf icml icp iota vvar vdd 0 bias
+{oscillator}
 vsup vdd 0 {{vdd}}
-ricml icml vdd 10k
-ricp icp vdd 20k
-riota iota vdd 50k
 
 * control voltage steps through a source impedance, band bits through 200 ohm
 vvc vcs 0 pwl({steps})
@@ -80,13 +80,6 @@ rb2 bs2 band2 200
 rb1 bs1 band1 200
 rb0 bs0 band0 200
 
-xcoil tank_p tank_n vdd coil
-xvco vctrl vvar band3 band2 band1 band0 tank_p tank_n ivco vdd 0 vco
-xbuf tank_p tank_n ibuf pre_p pre_n lo_p lo_n vdd 0 vcobuf
-cpp pre_p 0 30f
-cpn pre_n 0 30f
-clp lo_p 0 50f
-cln lo_n 0 50f
 
 .ic v(tank_p)={{vdd+0.03}} v(tank_n)={{vdd-0.03}}
 """
@@ -143,7 +136,7 @@ def run_deck(folder, name, text):
 def parse_points(log, expected):
     # Every point runs in a fresh plot, so a failed measure leaves no stale
     # value behind and shows up as an error or a missing point.
-    if re.search(r"^Error|Timestep too small|failed", log, re.MULTILINE | re.IGNORECASE):
+    if re.search(r"^Error|Timestep too small|^.*\bmeas\b.*failed", log, re.MULTILINE | re.IGNORECASE):
         sys.exit("ngspice reported an error, see the log")
     found = {}
     for line in log.splitlines():
@@ -218,7 +211,7 @@ def main():
         "VCO band sweep",
         f".include {header}",
         f".include {netlist}",
-        SWEEP_BENCH.format(steps=steps_pwl(voltages)),
+        SWEEP_BENCH.format(steps=steps_pwl(voltages), oscillator=oscillator()),
         sweep_block(CODES, voltages, tstep),
     ])
     init = os.path.join(folder, ".spiceinit")

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
+from oscillator import oscillator  # noqa: E402
 
 FREF = 26e6
 DIVIDE = 94
@@ -22,18 +23,8 @@ VCO_DECK = """* vco sweep for Kvco
 .include {header}
 .include {netlist}
 .param vc=0.8 b3=0 b2=0 b1=0 b0=0
-xbias vdd ivco ibuf icml icp iota vvar vdd 0 bias
-xvco vctrl vvar band3 band2 band1 band0 tank_p tank_n ivco vdd 0 vco
-xcoil tank_p tank_n vdd coil
-xvcobuf tank_p tank_n ibuf pre_p pre_n lo_p lo_n vdd 0 vcobuf
+{oscillator}
 vsup vdd 0 {vdd}
-ricml icml vdd 10k
-ricp icp vdd 20k
-riota iota vdd 50k
-cpre_p pre_p 0 30f
-cpre_n pre_n 0 30f
-clo_p lo_p 0 50f
-clo_n lo_n 0 50f
 vvc vc_source 0 {{vc}}
 rvc vc_source vctrl 1k
 vb3 band3 0 {{b3*{vdd}}}
@@ -157,6 +148,7 @@ def vco_frequencies(folder, header, netlist, vdd):
             runs.append(RUN.format(b3=b3, b2=b2, b1=b1, b0=b0, vc=vc, code=code,
                                    cycles=CYCLES, last=20 + CYCLES))
     log = run(folder, "vco", VCO_DECK.format(header=header, netlist=netlist, vdd=vdd,
+                                             oscillator=oscillator(),
                                              tank_p=vdd + 0.1, tank_n=vdd - 0.1,
                                              runs="\n".join(runs)))
     found = parse(log, "point", 3)

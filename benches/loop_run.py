@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+from oscillator import oscillator
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "build" / "logic" / "chortune_logic.so"
@@ -21,8 +22,10 @@ MAX_STEP = "4p"
 # Logic clock-to-output delay at the slow corner, until the flow reports it
 LOGIC_DELAY = "1.5n"
 
-# The first reference edge, which releases the loop, comes this long after t = 0
-PRE = 5e-9
+# The first reference edge, which releases the loop, comes this long after t = 0. The
+# oscillator's bias networks (varactor gates, vvar, bank drains) recover from the tank's
+# start in that time while the bench holds the control and stored nodes.
+PRE = 200e-9
 
 SAVED = ["v(xtop.tank_p)", "v(xtop.tank_n)", "v(vctrl)", "v(vz)",
          "v(xtop.ref)", "v(xtop.fdiv)", "i(vsup)"]
@@ -120,13 +123,15 @@ def deck(corner, name, code, stop, vctrl, vz, mode, channel=2444e6, delay=0.5e-9
     else:
         lines += logic_lines(vdd, channel, code, force=(mode == "closed"))
     if mode == "closed":
+        gate = (f"pwl(0 1 {release:.5e} 1 {release + 0.1e-9:.5e} 0)" if release is not None
+                else "1")
         lines += [
             "* control and stored nodes held from the bench until the loop starts",
             f"vhold_c hold_c 0 {vctrl:.6f}",
             f"vhold_z hold_z 0 {vz:.6f}",
             "shold_c hold_c vctrl hold_gate 0 control_switch",
             "shold_z hold_z vz hold_gate 0 stored_switch",
-            f"vhold_gate hold_gate 0 pwl(0 1 {release:.5e} 1 {release + 0.1e-9:.5e} 0)",
+            f"vhold_gate hold_gate 0 {gate}",
             ".model control_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e12)",
             ".model stored_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)",
         ]
@@ -172,18 +177,8 @@ def simulate(corner, name, **settings):
 STEADY_DECK = """* oscillator running state
 .include {header}
 .include {netlist}
-xbias vdd ivco ibuf icml icp iota vvar vdd 0 bias
-xvco vctrl vvar band3 band2 band1 band0 tank_p tank_n ivco vdd 0 vco
-xcoil tank_p tank_n vdd coil
-xvcobuf tank_p tank_n ibuf pre_p pre_n lo_p lo_n vdd 0 vcobuf
+{oscillator}
 vsup vdd 0 {vdd}
-ricml icml vdd 10k
-ricp icp vdd 20k
-riota iota vdd 50k
-cpre_p pre_p 0 76f
-cpre_n pre_n 0 76f
-clo_p lo_p 0 50f
-clo_n lo_n 0 50f
 vhold hold 0 {vctrl}
 rhold hold vctrl 1k
 {bands}
@@ -202,8 +197,9 @@ def steady_state(corner, code, vctrl, stop=250e-9, max_step=MAX_STEP, with_frequ
     """Mean voltages of the oscillator's inner nodes once its bias networks have settled.
 
     The varactor gates and the bank switch drains are biased through large resistors and
-    take 100 to 200 ns to settle after the tank starts. The loop runs start them here. The
-    prescaler is its input capacitance, and the control node is held through 1 kOhm.
+    take 100 to 200 ns to settle after the tank starts, and vvar behind them longer. The
+    loop runs start them here. The prescaler is its input capacitance, and the control node
+    is held through 1 kOhm.
     """
     vdd = corner.vdd
     name = f"steady_{code}_{vctrl:.4f}"
@@ -211,6 +207,7 @@ def steady_state(corner, code, vctrl, stop=250e-9, max_step=MAX_STEP, with_frequ
     bands = "\n".join(f"vband{bit} band{bit} 0 {vdd * value:g}"
                       for bit, value in zip((3, 2, 1, 0), bits(code)))
     text = STEADY_DECK.format(header=corner.header, netlist=corner.netlist, vdd=vdd,
+                              oscillator=oscillator(),
                               bands=bands, tank_p=vdd + 0.03, tank_n=vdd - 0.03, vctrl=vctrl,
                               stop=stop, start=stop - 30e-9, max_step=max_step, out=out)
     (corner.folder / f"{name}.sp").write_text(text)
@@ -224,7 +221,8 @@ def steady_state(corner, code, vctrl, stop=250e-9, max_step=MAX_STEP, with_frequ
         values = np.loadtxt(handle, ndmin=2)
     state = {}
     for index, column in enumerate(names):
-        if column.startswith(("xvco.", "xvcobuf.")) and "#" not in column:
+        if (column.startswith(("xvco.", "xvcobuf.", "xbias.")) or column in ("vvar", "ivco", "ibuf")) \
+                and "#" not in column:
             state[column] = float(np.mean(values[:, index]))
     if not state:
         raise SystemExit(f"{name}: no oscillator node in the record")
@@ -241,7 +239,7 @@ def vco_cycles(data):
                              0.0, "rise")
 
 
-def held_frequency(corner, code, vctrl, name, stop=80e-9, settle=40e-9):
+def held_frequency(corner, code, vctrl, name, stop=240e-9, settle=200e-9):
     """Whole-netlist frequency with the loop open and the control node held at vctrl."""
     data = simulate(corner, name, code=code, stop=stop, vctrl=vctrl, vz=vctrl, mode="open",
                     state=steady_state(corner, code, vctrl))
@@ -286,6 +284,15 @@ def locked_voltage(corner, code, channel, tries=5):
     f_high = held_frequency(corner, code, target + 0.015, "vlock_high")
     vlock = measure.secant(target - 0.015, f_low, target + 0.015, f_high, channel)
     return vlock, (f_high - f_low) / 0.03
+
+
+def pump_current(corner, vctrl):
+    """Icp at the control voltage, the mean of up and down from a DC run of the same blocks."""
+    import loop
+
+    icp = loop.pump_currents(corner.folder, corner.header, corner.netlist, corner.vdd)
+    points = sorted(icp)
+    return float(np.interp(vctrl, points, [icp[point] for point in points]))
 
 
 def first_edges(data, vdd):
@@ -339,12 +346,41 @@ def aligned_start(corner, code, channel, vlock, state, offset=0.0585, target_pha
                      f"Vz {1e3 * (vz - vlock):.2f} mV, phase {miss * 1e12:.0f} ps from its aim")
 
 
+def locked_offset(corner, code, channel, vlock, state, delay, icp, periods=10):
+    """fdiv-to-ref offset at which the pump's charge a period is zero, from one held run.
+
+    With the control and stored nodes held at Vlock the VCO stays on the channel, so the
+    phase stays where the start put it, and the bench sources take the pump's charge. That
+    charge is Q0 + Icp * offset, so the locked offset is the measured one less Q / Icp.
+    The pump's skew and the phase detector's reset overlap set Q0.
+    """
+    stop = PRE + delay + periods * TREF + 2e-9
+    data = simulate(corner, "offset", code=code, stop=stop, vctrl=vlock, vz=vlock,
+                    mode="closed", channel=channel, delay=delay, state=state, release=None,
+                    extra=["i(vhold_c)", "i(vhold_z)"])
+    ref_edges, fdiv_edges = first_edges(data, corner.vdd)
+    compared = ref_edges[3:periods]
+    if compared.size < 3:
+        raise measure.MeasureError("too few compared edges in the offset run")
+    start, stop = compared[0] - TREF / 2, compared[-1] - TREF / 2
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    current = data["i(vhold_c)"] + data["i(vhold_z)"]
+    charge = np.trapezoid(current[keep], data["time"][keep]) / (compared.size - 1)
+    offsets = [fdiv_edges[np.argmin(np.abs(fdiv_edges - edge))] - edge for edge in compared[:-1]]
+    return float(np.mean(offsets)) - charge / icp, charge
+
+
 def settle(corner, channel, length=2.0e-6):
     """Closed-loop run from the calibrated band with the control node 60 mV off lock."""
     code = calibrated_band(corner, channel)
     vlock, kvco = locked_voltage(corner, code, channel)
+    state = steady_state(corner, code, vlock)
+    icp = pump_current(corner, vlock)
+    delay, _, _ = aligned_start(corner, code, channel, vlock, state)
+    target, charge = locked_offset(corner, code, channel, vlock, state, delay, icp)
     state = steady_state(corner, code, vlock + 0.0585)
-    delay, (vctrl0, vz0), _ = aligned_start(corner, code, channel, vlock, state)
+    delay, (vctrl0, vz0), _ = aligned_start(corner, code, channel, vlock, state,
+                                            target_phase=target)
     start = PRE + delay
     release = start + TREF - 1e-9
     data = simulate(corner, "settle", code=code, stop=start + length + TREF + 2e-9,
@@ -353,8 +389,8 @@ def settle(corner, channel, length=2.0e-6):
 
     vctrl, vz, phase = start_state(data, corner.vdd)
     problems = measure.check_start(vctrl, vz, vlock)
-    if abs(phase) >= 50e-12:
-        problems.append(f"first edges {phase * 1e12:.0f} ps apart")
+    if abs(phase - target) >= 50e-12:
+        problems.append(f"first edges {(phase - target) * 1e12:.0f} ps from the aim")
     if problems:
         raise SystemExit("settling start out of range: " + "; ".join(problems))
 
@@ -377,6 +413,9 @@ def settle(corner, channel, length=2.0e-6):
         "start_phase_ps": 1e12 * phase,
         "lock_phase_ps": 1e12 * float(np.mean(lock_phase)),
         "start_offset_ps": 1e12 * (phase - float(np.mean(lock_phase))),
+        "offset_aim_ps": 1e12 * target,
+        "offset_charge_fc": 1e15 * charge,
+        "icp_ua": 1e6 * icp,
         "settle_us": (settled - start) * 1e6,
         "error_khz": abs(mean - channel) / 1e3,
         "power_mw": 1e3 * measure.power(data["time"], data["i(vsup)"], corner.vdd,

@@ -18,7 +18,7 @@ import measure  # noqa: E402
 def main():
     if len(sys.argv) != 4:
         raise SystemExit("usage: plot_settle.py SETTLE.dat CHANNEL_MHZ OUT.png")
-    data = measure.read_wrdata(sys.argv[1], ["time", "v(xtop.ref)", "v(xtop.vctrl)"])
+    data = measure.read_wrdata(sys.argv[1], ["time", "v(xtop.ref)", "v(vctrl)"])
     channel = float(sys.argv[2]) * 1e6
     half = float(np.max(data["v(xtop.ref)"])) / 2
     edges = measure.crossings(data["time"], data["v(xtop.ref)"], half, "rise")[1:]
@@ -30,7 +30,7 @@ def main():
     top.set_ylabel("f - channel (kHz)")
     top.set_ylim(-2000, 2000)
     top.grid(True)
-    bottom.plot(data["time"] * 1e6, data["v(xtop.vctrl)"])
+    bottom.plot(data["time"] * 1e6, data["v(vctrl)"])
     bottom.set_ylabel("Vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True)

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
+from oscillator import oscillator  # noqa: E402
 
 ENABLE = 20e-9
 STOP = 800e-9
@@ -18,24 +19,12 @@ SAVED = ["v(tank_p)", "v(tank_n)", "v(vctrl)", "v(vz)", "i(vsup)"]
 DECK = """* chortune start-up from enable
 .include {header}
 .include {netlist}
-xbias en ivco ibuf icml icp iota vvar vdd 0 bias
-xvco vctrl vvar band3 band2 band1 band0 tank_p tank_n ivco vdd 0 vco
-xcoil tank_p tank_n vdd coil
-xvcobuf tank_p tank_n ibuf pre_p pre_n lo_p lo_n vdd 0 vcobuf
+{oscillator}
 xfilter vctrl vz 0 filter
 xhold hold vctrl vz vdd 0 vhold
 xlogicbuf 0 0 hold_l 0 band3_l band2_l band1_l band0_l 0
 + fdiv mc hold pump_en band3 band2 band1 band0 divclk_l vdd 0 logicbuf
 vsup vdd 0 {vdd}
-
-* loads of the blocks left out
-ricml icml vdd 10k
-ricp icp vdd 20k
-riota iota vdd 50k
-cpre_p pre_p 0 30f
-cpre_n pre_n 0 30f
-clo_p lo_p 0 50f
-clo_n lo_n 0 50f
 
 * enable and hold from the logic, band 8
 ven en_source 0 pwl(0 0 {enable} 0 {enable_end} {vdd})
@@ -118,7 +107,7 @@ def main():
     out = folder / "startup.dat"
     saved = " ".join(SAVED)
     (folder / "startup.sp").write_text(DECK.format(
-        header=header, netlist=netlist, vdd=vdd, enable=ENABLE, enable_end=ENABLE + 0.1e-9,
+        header=header, netlist=netlist, vdd=vdd, oscillator=oscillator("en"), enable=ENABLE, enable_end=ENABLE + 0.1e-9,
         stop=STOP, saved=saved, out=out))
     run = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "startup.log").write_text(run.stdout + run.stderr)

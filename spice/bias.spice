@@ -59,27 +59,29 @@ xpcp icp gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 
 xpota iota gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * vvar divider
-* switch, 3 kOhm against 740 kOhm
-xpvar var_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 11/18 of vdd from equal 41 kOhm units, 1.1 V at 1.8 V, 2.4 uA
+* switch, 0.3 kOhm against 22 kOhm
+xpvar var_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 11/18 of vdd from equal 1.2 kOhm units, 1.1 V at 1.8 V, 80 uA
 * The varactor C-V slope is centred on Vctrl = 0.8 V with its gates 0.3 V above that.
-xrtop0 var_top var_1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrtop1 var_1 var_2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrtop2 var_2 var_3 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrtop3 var_3 var_4 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrtop4 var_4 var_5 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrtop5 var_5 var_6 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrtop6 var_6 vvar vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow0 vvar var_low1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow1 var_low1 var_low2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow2 var_low2 var_low3 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow3 var_low3 var_low4 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow4 var_low4 var_low5 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow5 var_low5 var_low6 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow6 var_low6 var_low7 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow7 var_low7 var_low8 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow8 var_low8 var_low9 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow9 var_low9 var_low10 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrlow10 var_low10 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+* The varactor gates hang 8 pF on vvar, so the units are kept small for a 40 ns time
+* constant. With 41 kOhm units vvar took 1.4 us to settle and the VCO drifted by 7 MHz/us.
+xrtop0 var_top var_1 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrtop1 var_1 var_2 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrtop2 var_2 var_3 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrtop3 var_3 var_4 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrtop4 var_4 var_5 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrtop5 var_5 var_6 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrtop6 var_6 vvar vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow0 vvar var_low1 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow1 var_low1 var_low2 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow2 var_low2 var_low3 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow3 var_low3 var_low4 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow4 var_low4 var_low5 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow5 var_low5 var_low6 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow6 var_low6 var_low7 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow7 var_low7 var_low8 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow8 var_low8 var_low9 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow9 var_low9 var_low10 vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrlow10 var_low10 vss vss sky130_fd_pr__res_high_po w=0.35 l=1
 
 .ends bias

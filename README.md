@@ -19,6 +19,25 @@ The pump is untrimmed and the band code is the only calibration.
 
 RESULTS
 
+## CPU time
+
+One bench run at one corner on one core, as measured while the benches were brought up
+(wall time of `signoff sim ... --corner tt`, with other runs sharing the machine):
+
+| Bench | Minutes | What dominates |
+|---|---|---|
+| settle | CPU_SETTLE | 2 us of the whole loop at a 4 ps step, after about 10 short runs for the band, Vlock and the start phase |
+| lock | CPU_LOCK per channel | as settle, once for 2418 and once for 2470 MHz |
+| search | 25 | 3.45 us of the whole loop at an 8 ps step, after a 250 ns run of each band |
+| loop | 6 | 96 oscillator runs for Kvco, pump DC and filter AC |
+| bands | 5 | 16 codes of 270 ns each in one ngspice session |
+| cp | 5 | 30 mismatch samples of 10 s |
+| startup | 2 | 800 ns of the oscillator, bias and hold from enable |
+| prescaler | 2 | 16 short runs for the ratios and the mc window |
+| others | under 0.5 | pfd, ota, hold, bias, vco, vco_noise, logic |
+
+CI runs every corner of a bench in parallel on the 8 cores. CI_TIME
+
 ## Running it
 
 The project needs the tools of this machine image: ngspice 45 with d_cosim and `vlnggen`,
