@@ -2,16 +2,14 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := signoff/chortune.toml
 RTL     := rtl/chortune_logic.sv rtl/band_search.sv rtl/swallow_counter.sv
-TABLES  := gmid/tables/nfet_01v8.csv gmid/tables/nfet_01v8_lvt.csv gmid/tables/pfet_01v8.csv
 LOGIC   := build/logic/chortune_logic.so
 
 .PHONY: all tables logic sim test clean
 
 all: tables logic
 
-tables: $(TABLES)
-
-$(TABLES) &: gmid/sweep.py
+# the tables are committed for reading and rebuilt on every build
+tables:
 	$(PYTHON) gmid/sweep.py
 
 logic: $(LOGIC)
