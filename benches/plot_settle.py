@@ -21,18 +21,23 @@ def main():
     data = measure.read_wrdata(sys.argv[1], ["time", "v(xtop.ref)", "v(vctrl)"])
     channel = float(sys.argv[2]) * 1e6
     half = float(np.max(data["v(xtop.ref)"])) / 2
-    edges = measure.crossings(data["time"], data["v(xtop.ref)"], half, "rise")[1:]
+    released = measure.crossings(data["time"], data["v(xtop.ref)"], half, "rise")
+    edges = released[1:]
     mids, freqs = measure.period_frequency(loop_run.vco_cycles(data), edges)
+    # Vctrl averaged over each reference period, against its ripple and the pump's pulses
+    vctrl = [np.mean(data["v(vctrl)"][(data["time"] >= a) & (data["time"] < b)])
+             for a, b in zip(edges[:-1], edges[1:])]
+    start = released[0]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    top.plot(mids * 1e6, (freqs - channel) / 1e3, marker=".")
+    top.plot((mids - start) * 1e6, (freqs - channel) / 1e3, marker=".")
     top.axhspan(-100, 100, color="0.9")
     top.set_ylabel("f - channel (kHz)")
     top.set_ylim(-2000, 2000)
     top.grid(True)
-    bottom.plot(data["time"] * 1e6, data["v(vctrl)"])
-    bottom.set_ylabel("Vctrl (V)")
-    bottom.set_xlabel("time (us)")
+    bottom.plot((mids - start) * 1e6, vctrl, marker=".")
+    bottom.set_ylabel("mean Vctrl (V)")
+    bottom.set_xlabel("time after the releasing reference edge (us)")
     bottom.grid(True)
     top.set_title(f"Settling at {channel / 1e6:.0f} MHz, transistors at tt")
     figure.tight_layout()

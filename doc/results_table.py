@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Markdown table of the specification rows from a signoff report (for the README)."""
+"""Markdown table of the specification rows from a signoff report (for the README).
+
+Stretch rows are not items of the report, so their lines are completed by hand from
+signoff's notes.
+"""
 import json
 import sys
 import tomllib
