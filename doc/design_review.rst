@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each
-finding below has a failing case, the fix taken, and the run that now shows it. No limit was
-eased by any fix.
+The findings below come from reading the plan before any circuit was drawn, with arithmetic
+only and no simulation. Each has a failing case, the fix taken, and the run that now shows
+it. No limit was eased by any fix.
 
 .. list-table::
    :header-rows: 1

@@ -8,8 +8,9 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIB = f"{PDK}/sky130A/libs.tech/combined/sky130.lib.spice"
+if "PDK_ROOT" not in os.environ:
+    sys.exit("PDK_ROOT is not set")
+LIB = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice"
 OUT = Path(__file__).resolve().parent / "tables"
 
 DEVICES = {
