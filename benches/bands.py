@@ -20,6 +20,16 @@ PERIODS = 30
 COUNT_MHZ = 13
 VVAR_OFFSET = 0.767
 
+# band bits from ideal sources through 200 ohm, set by the parameters b3 to b0
+BAND_BITS = """vb3 bs3 0 {vdd*b3}
+vb2 bs2 0 {vdd*b2}
+vb1 bs1 0 {vdd*b1}
+vb0 bs0 0 {vdd*b0}
+rb3 bs3 band3 200
+rb2 bs2 band2 200
+rb1 bs1 band1 200
+rb0 bs0 band0 200"""
+
 TESTBENCH = """\
 .param vc=0.8 b3=0 b2=0 b1=0 b0=0 tail=1
 
@@ -38,14 +48,7 @@ cvc vctrl 0 0.9p
 * The vvar stand-in follows the varactor threshold of the corner, as the bias must.
 vvv vvs 0 {{{vvar}+cnwvc_vt1}}
 rvv vvs vvar 10k
-vb3 bs3 0 {{vdd*b3}}
-vb2 bs2 0 {{vdd*b2}}
-vb1 bs1 0 {{vdd*b1}}
-vb0 bs0 0 {{vdd*b0}}
-rb3 bs3 band3 200
-rb2 bs2 band2 200
-rb1 bs1 band1 200
-rb0 bs0 band0 200
+{band_bits}
 
 xcoil tank_p tank_n vddc coil
 xvco vctrl vvar band3 band2 band1 band0 tank_p tank_n itail vddc 0 vco
@@ -71,14 +74,7 @@ vsup vdd 0 {{vdd}}
 vvc vcs 0 pwl({steps})
 rvc vcs vctrl 1k
 cvc vctrl 0 0.9p
-vb3 bs3 0 {{vdd*b3}}
-vb2 bs2 0 {{vdd*b2}}
-vb1 bs1 0 {{vdd*b1}}
-vb0 bs0 0 {{vdd*b0}}
-rb3 bs3 band3 200
-rb2 bs2 band2 200
-rb1 bs1 band1 200
-rb0 bs0 band0 200
+{band_bits}
 
 
 .ic v(tank_p)={{vdd+0.03}} v(tank_n)={{vdd-0.03}}
@@ -211,7 +207,8 @@ def main():
         "VCO band sweep",
         f".include {header}",
         f".include {netlist}",
-        SWEEP_BENCH.format(steps=steps_pwl(voltages), oscillator=oscillator()),
+        SWEEP_BENCH.format(steps=steps_pwl(voltages), oscillator=oscillator(),
+                           band_bits=BAND_BITS),
         sweep_block(CODES, voltages, tstep),
     ])
     init = os.path.join(folder, ".spiceinit")

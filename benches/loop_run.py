@@ -1,8 +1,7 @@
 """Whole-loop transistor runs: oscillator running state, Vlock, start phase and settling."""
 import os
 import subprocess
-import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -37,7 +36,6 @@ class Corner:
     netlist: str
     folder: Path
     vdd: float
-    runs: list = field(default_factory=list)
 
     @classmethod
     def from_environment(cls):
@@ -164,11 +162,9 @@ def simulate(corner, name, **settings):
     path.write_text(text)
     if out.exists():
         out.unlink()
-    wall = time.time()
     run = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
                          capture_output=True, text=True)
     (corner.folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    corner.runs.append((name, time.time() - wall))
     if run.returncode != 0 or not out.exists():
         raise SystemExit(f"ngspice failed in {name}: see {name}.log")
     return measure.read_wrdata(out, ["time"] + SAVED + list(settings.get("extra", ())))

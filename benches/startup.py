@@ -3,12 +3,12 @@
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import loop_run  # noqa: E402
 import measure  # noqa: E402
 from oscillator import oscillator  # noqa: E402
 
@@ -99,11 +99,8 @@ def ready_time(time, tank, vctrl, icurrent, vdd, enable):
 
 
 def main():
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+    corner = loop_run.Corner.from_environment()
+    header, netlist, folder, vdd = corner.header, corner.netlist, corner.folder, corner.vdd
     out = folder / "startup.dat"
     saved = " ".join(SAVED)
     (folder / "startup.sp").write_text(DECK.format(
