@@ -1,12 +1,24 @@
 PYTHON  ?= python3
 CORNER  ?= tt
-CONFIGS := signoff/chortune.toml
+CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 RTL     := rtl/chortune_logic.sv rtl/band_search.sv rtl/swallow_counter.sv
 LOGIC   := build/logic/chortune_logic.so
 
-.PHONY: all tables logic sim test clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-all: tables logic
+.PHONY: all deps tables logic layout sim test clean
+
+all: deps tables logic layout
+
+# packages that the build, the benches and the tests import
+deps: build/.deps
+
+build/.deps:
+	command -v g++ > /dev/null || (apt-get update -qq && apt-get install -y -qq g++)
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	$(KLAYOUT_PYTHON) -c "import klayout.db" 2> /dev/null \
+	  || $(KLAYOUT_PYTHON) -m pip install -q --disable-pip-version-check klayout
+	mkdir -p build && touch $@
 
 # the tables are committed for reading and rebuilt on every build
 tables:
@@ -20,14 +32,28 @@ $(LOGIC): $(RTL)
 	cd build/logic && ngspice vlnggen -- --top-module chortune_logic $(abspath $(RTL)) > vlnggen.log 2>&1
 	mv build/logic/.so $@
 
+# drawn core, GDS into build/ only
+LAYOUTS := cp_core ota
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) $< $@
+
+# signoff prints the bench's figures at the end, so the runs' progress is shown from its log
+SETTLE_LOG := build/signoff/chortune.sim.settle/spec/settle/tt/command.log
+
 sim: all
-	signoff sim signoff/chortune.toml settle --corner tt
+	@echo "settle at tt, about 30 CPU-minutes: each ngspice run is listed as it ends"
+	signoff sim signoff/chortune.toml settle --corner tt & sim=$$!; \
+	  sleep 5; tail -n +1 -F --pid=$$sim $(SETTLE_LOG) 2> /dev/null & \
+	  wait $$sim
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_settle.py build/signoff/chortune.sim.settle/spec/settle/tt/settle.dat 2444 doc/plots/settle_tt.png
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # one bench at one corner, such as 'make bench-settle CORNER=ss_hot'
 bench-%: all

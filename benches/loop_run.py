@@ -1,6 +1,8 @@
 """Whole-loop transistor runs: oscillator running state, Vlock, start phase and settling."""
 import os
+import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,15 +18,21 @@ TREF = 1 / FREF
 CHANNELS = {2418e6: 0, 2444e6: 1, 2470e6: 2}
 DIVIDE_NOMINAL = 94
 TDIV = 8 / (DIVIDE_NOMINAL * FREF)
-MAX_STEP = "4p"
+# An 8 ps limit moved settle_us and error_khz by less than one reference period and 10 kHz
+# against 4 ps at tt (README, time step), when Vlock and the start are found at the same step.
+MAX_STEP = "8p"
 
 # Logic clock-to-output delay at the slow corner, until the flow reports it
 LOGIC_DELAY = "1.5n"
 
-# The first reference edge, which releases the loop, comes this long after t = 0. The
-# oscillator's bias networks (varactor gates, vvar, bank drains) recover from the tank's
-# start in that time while the bench holds the control and stored nodes.
-PRE = 200e-9
+# The first reference edge, which releases the loop, comes this long after t = 0. The slow
+# oscillator nodes start at their running state, so this only covers the tank's amplitude
+# and the prescaler's first cycles while the bench holds the control and stored nodes.
+PRE = 60e-9
+
+# Vlock is read only once the held frequency moves by less than this from one reference
+# period to the next.
+DRIFT_LIMIT = 20e3
 
 SAVED = ["v(xtop.tank_p)", "v(xtop.tank_n)", "v(vctrl)", "v(vz)",
          "v(xtop.ref)", "v(xtop.fdiv)", "i(vsup)"]
@@ -36,6 +44,7 @@ class Corner:
     netlist: str
     folder: Path
     vdd: float
+    max_step: str = MAX_STEP
 
     @classmethod
     def from_environment(cls):
@@ -73,7 +82,7 @@ def logic_lines(vdd, channel, code, force):
 
 
 def deck(corner, name, code, stop, vctrl, vz, mode, channel=2444e6, delay=0.5e-9,
-         extra=(), max_step=MAX_STEP, state=None, release=None):
+         extra=(), max_step=None, state=None, release=None):
     """One run of the top level.
 
     mode "open": logic outputs held with the pump off, control nodes held through 1 kOhm.
@@ -148,7 +157,7 @@ def deck(corner, name, code, stop, vctrl, vz, mode, channel=2444e6, delay=0.5e-9
         "set wr_vecnames",
         "option numdgt=12",
         "save " + " ".join(saved),
-        f"tran 1p {stop:.6e} 0 {max_step}",
+        f"tran 1p {stop:.6e} 0 {max_step or corner.max_step}",
         f"wrdata {out} " + " ".join(saved),
         ".endc",
         ".end",
@@ -156,15 +165,28 @@ def deck(corner, name, code, stop, vctrl, vz, mode, channel=2444e6, delay=0.5e-9
     return "\n".join(lines) + "\n", out
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ngspice(folder, name, simulated):
+    """One batch run of NAME.sp in folder, with its name, length and CPU time on stderr."""
+    before = child_cpu()
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                         text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    print(f"{name}: {simulated * 1e9:.0f} ns simulated, {child_cpu() - before:.0f} CPU-s",
+          file=sys.stderr, flush=True)
+    return run
+
+
 def simulate(corner, name, **settings):
     text, out = deck(corner, name, **settings)
-    path = corner.folder / f"{name}.sp"
-    path.write_text(text)
+    (corner.folder / f"{name}.sp").write_text(text)
     if out.exists():
         out.unlink()
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
-                         capture_output=True, text=True)
-    (corner.folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    run = ngspice(corner.folder, name, settings["stop"])
     if run.returncode != 0 or not out.exists():
         raise SystemExit(f"ngspice failed in {name}: see {name}.log")
     return measure.read_wrdata(out, ["time"] + SAVED + list(settings.get("extra", ())))
@@ -189,7 +211,7 @@ wrdata {out} all
 """
 
 
-def steady_state(corner, code, vctrl, stop=250e-9, max_step=MAX_STEP, with_frequency=False):
+def steady_state(corner, code, vctrl, stop=250e-9, max_step=None, with_frequency=False):
     """Mean voltages of the oscillator's inner nodes once its bias networks have settled.
 
     The varactor gates and the bank switch drains are biased through large resistors and
@@ -205,11 +227,10 @@ def steady_state(corner, code, vctrl, stop=250e-9, max_step=MAX_STEP, with_frequ
     text = STEADY_DECK.format(header=corner.header, netlist=corner.netlist, vdd=vdd,
                               oscillator=oscillator(),
                               bands=bands, tank_p=vdd + 0.03, tank_n=vdd - 0.03, vctrl=vctrl,
-                              stop=stop, start=stop - 30e-9, max_step=max_step, out=out)
+                              stop=stop, start=stop - 30e-9, max_step=max_step or corner.max_step,
+                              out=out)
     (corner.folder / f"{name}.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder,
-                         capture_output=True, text=True)
-    (corner.folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    run = ngspice(corner.folder, name, stop)
     if run.returncode != 0 or not out.exists():
         raise SystemExit(f"ngspice failed in {name}: see {name}.log")
     with open(out) as handle:
@@ -235,14 +256,7 @@ def vco_cycles(data):
                              0.0, "rise")
 
 
-def held_frequency(corner, code, vctrl, name, stop=240e-9, settle=200e-9):
-    """Whole-netlist frequency with the loop open and the control node held at vctrl."""
-    data = simulate(corner, name, code=code, stop=stop, vctrl=vctrl, vz=vctrl, mode="open",
-                    state=steady_state(corner, code, vctrl))
-    return measure.mean_frequency(vco_cycles(data), settle, stop - 1e-9)
-
-
-def calibrated_band(corner, channel):
+def calibrated_band(corner, channel, frequency):
     """Highest code whose frequency at mid-supply is at least the channel, by four trials.
 
     The trials run the oscillator, its buffer and the bias alone, which is enough to pick
@@ -250,36 +264,25 @@ def calibrated_band(corner, channel):
     """
     code = 0
     for bit in (8, 4, 2, 1):
-        trial = code | bit
-        if steady_state(corner, trial, corner.vdd / 2, with_frequency=True)[1] >= channel:
-            code = trial
+        if frequency(code | bit, corner.vdd / 2) >= channel:
+            code |= bit
     return code
 
 
-def locked_voltage(corner, code, channel, tries=5):
-    """Control voltage of the channel in this band.
-
-    Secant steps on the oscillator alone come within 1 MHz, then two whole-netlist runs
-    15 mV either side give Vlock by interpolation, with the same step settings as the
-    settling run.
-    """
-    points = []
-    for requested in (corner.vdd / 2, corner.vdd / 2 + 0.1):
-        points.append((requested, steady_state(corner, code, requested, with_frequency=True)[1]))
+def oscillator_vlock(corner, code, channel, frequency, tries=5):
+    """Control voltage of the channel on the oscillator alone, within 1 MHz, and its Kvco."""
+    points = [(v, frequency(code, v)) for v in (corner.vdd / 2, corner.vdd / 2 + 0.1)]
     for _ in range(tries):
         (v1, f1), (v2, f2) = points[-2:]
         target = float(np.clip(measure.secant(v1, f1, v2, f2, channel), 0.3, corner.vdd - 0.3))
-        freq = steady_state(corner, code, target, with_frequency=True)[1]
-        points.append((target, freq))
-        if abs(freq - channel) < 1e6:
+        points.append((target, frequency(code, target)))
+        if abs(points[-1][1] - channel) < 1e6:
             break
     else:
         raise SystemExit(f"no control voltage gives {channel / 1e6:.1f} MHz in band {code} "
                          f"after {tries} steps")
-    f_low = held_frequency(corner, code, target - 0.015, "vlock_low")
-    f_high = held_frequency(corner, code, target + 0.015, "vlock_high")
-    vlock = measure.secant(target - 0.015, f_low, target + 0.015, f_high, channel)
-    return vlock, (f_high - f_low) / 0.03
+    (v1, f1), (v2, f2) = points[-2:]
+    return target, (f2 - f1) / (v2 - v1)
 
 
 def pump_current(corner, vctrl):
@@ -291,8 +294,26 @@ def pump_current(corner, vctrl):
     return float(np.interp(vctrl, points, [icp[point] for point in points]))
 
 
+def block_charge(corner, vctrl, periods=6):
+    """Pump charge a reference period at zero skew from bias, phase detector, pump and OTA."""
+    template = (ROOT / "benches" / "pump_charge.sp").read_text()
+    stop = (periods + 1) * TREF
+    out = corner.folder / "block_charge.dat"
+    text = template.format(header=corner.header, netlist=corner.netlist, vdd=corner.vdd,
+                           vctrl=vctrl, period=TREF, high=TREF / 2 - 0.1e-9, stop=stop, out=out)
+    (corner.folder / "block_charge.sp").write_text(text)
+    run = ngspice(corner.folder, "block_charge", stop)
+    if run.returncode != 0 or not out.exists():
+        raise SystemExit("ngspice failed in block_charge: see block_charge.log")
+    data = measure.read_wrdata(out, ["time", "i(vctrl)"])
+    # the first period holds the bias's start
+    start, stop = 1.5 * TREF, (periods + 0.5) * TREF
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    return float(np.trapezoid(data["i(vctrl)"][keep], data["time"][keep]) / (periods - 1))
+
+
 def first_edges(data, vdd):
-    """Reference edges at the phase detector, and the first fdiv edge."""
+    """Reference edges at the phase detector, and the fdiv edges."""
     ref_edges = measure.crossings(data["time"], data["v(xtop.ref)"], vdd / 2, "rise")
     fdiv_edges = measure.crossings(data["time"], data["v(xtop.fdiv)"], vdd / 2, "rise")
     if ref_edges.size < 2 or fdiv_edges.size < 1:
@@ -312,9 +333,44 @@ def start_state(data, vdd):
             float(fdiv_edges[0] - edge))
 
 
-def aligned_start(corner, code, channel, vlock, state, offset=0.0585, target_phase=0.0,
-                  tries=5):
-    """Reference phase and held voltages that give the wanted state at the first compared edge.
+def held_loop(corner, code, channel, vctrl, state, delay, icp, periods=6):
+    """Whole netlist with the pump running into the held control and stored nodes.
+
+    The VCO stays near the channel, so the phase stays near where the release put it and the
+    bench sources take the pump's charge, which is Q0 + Icp * offset a period. One run gives
+    the held frequency of each period, the charge a period and the locked offset (the
+    measured offset less Q / Icp).
+    """
+    stop = PRE + delay + (periods + 1) * TREF + 2e-9
+    data = simulate(corner, "held", code=code, stop=stop, vctrl=vctrl, vz=vctrl, mode="closed",
+                    channel=channel, delay=delay, state=state, release=None,
+                    extra=["i(vhold_c)", "i(vhold_z)"])
+    ref_edges, fdiv_edges = first_edges(data, corner.vdd)
+    compared = ref_edges[1:periods + 2]
+    if compared.size < periods + 1:
+        raise measure.MeasureError("too few compared edges in the held run")
+    _, freqs = measure.period_frequency(vco_cycles(data), compared)
+    settled = measure.settled_from(freqs, DRIFT_LIMIT)
+
+    # charge and offset over the same whole periods, centred on the compared edges
+    edges = compared[settled:]
+    start, end = edges[0] - TREF / 2, edges[-1] - TREF / 2
+    keep = (data["time"] >= start) & (data["time"] <= end)
+    current = data["i(vhold_c)"] + data["i(vhold_z)"]
+    charge = np.trapezoid(current[keep], data["time"][keep]) / (edges.size - 1)
+    offsets = [fdiv_edges[np.argmin(np.abs(fdiv_edges - edge))] - edge for edge in edges[:-1]]
+    return {
+        "freq": float(np.mean(freqs[settled:])),
+        "drift": float(abs(freqs[-1] - freqs[-2])),
+        "charge": float(charge),
+        "aim": float(np.mean(offsets)) - charge / icp,
+        "phase": float(fdiv_edges[0] - compared[0]),
+    }
+
+
+def aligned_start(corner, code, channel, vlock, state, delay, target_phase, offset=0.0585,
+                  tries=3):
+    """Held voltages and reference phase that give the wanted state at the first compared edge.
 
     The release crosses into divclk, so the first fdiv edge lands anywhere in one divclk
     period. Moving the reference moves the compared edge one for one until the release edge
@@ -322,9 +378,10 @@ def aligned_start(corner, code, channel, vlock, state, offset=0.0585, target_pha
     corrected by what the previous try missed, since the control node drifts in the last
     nanosecond after its release.
     """
-    delay = 0.5e-9
     vctrl0, vz0 = vlock + offset, vlock
     for attempt in range(tries):
+        if not 0 <= delay <= 2 * TDIV:
+            delay = delay % TDIV
         release = PRE + delay + TREF - 1e-9
         data = simulate(corner, f"start_{attempt}", code=code, stop=release + 4e-9,
                         vctrl=vctrl0, vz=vz0, mode="closed", channel=channel, delay=delay,
@@ -332,61 +389,62 @@ def aligned_start(corner, code, channel, vlock, state, offset=0.0585, target_pha
         vctrl, vz, phase = start_state(data, corner.vdd)
         miss = phase - target_phase
         if abs(miss) < 40e-12 and not measure.check_start(vctrl, vz, vlock):
-            return delay, (vctrl0, vz0), (vctrl, vz, phase)
+            return delay, (vctrl0, vz0), attempt + 1
         vctrl0 += vlock + offset - vctrl
         vz0 += vlock - vz
-        delay = delay + miss
-        if not 0 <= delay <= 2 * TDIV:
-            delay = delay % TDIV
+        delay += miss
     raise SystemExit(f"start not reached after {tries} runs: Vctrl {1e3 * (vctrl - vlock):.2f} mV, "
                      f"Vz {1e3 * (vz - vlock):.2f} mV, phase {miss * 1e12:.0f} ps from its aim")
 
 
-def locked_offset(corner, code, channel, vlock, state, delay, icp, periods=10):
-    """fdiv-to-ref offset at which the pump's charge a period is zero, from one held run.
-
-    With the control and stored nodes held at Vlock the VCO stays on the channel, so the
-    phase stays where the start put it, and the bench sources take the pump's charge. That
-    charge is Q0 + Icp * offset, so the locked offset is the measured one less Q / Icp.
-    The pump's skew and the phase detector's reset overlap set Q0.
-    """
-    stop = PRE + delay + periods * TREF + 2e-9
-    data = simulate(corner, "offset", code=code, stop=stop, vctrl=vlock, vz=vlock,
-                    mode="closed", channel=channel, delay=delay, state=state, release=None,
-                    extra=["i(vhold_c)", "i(vhold_z)"])
-    ref_edges, fdiv_edges = first_edges(data, corner.vdd)
-    compared = ref_edges[3:periods]
-    if compared.size < 3:
-        raise measure.MeasureError("too few compared edges in the offset run")
-    start, stop = compared[0] - TREF / 2, compared[-1] - TREF / 2
-    keep = (data["time"] >= start) & (data["time"] <= stop)
-    current = data["i(vhold_c)"] + data["i(vhold_z)"]
-    charge = np.trapezoid(current[keep], data["time"][keep]) / (compared.size - 1)
-    offsets = [fdiv_edges[np.argmin(np.abs(fdiv_edges - edge))] - edge for edge in compared[:-1]]
-    return float(np.mean(offsets)) - charge / icp, charge
-
-
 def settle(corner, channel, length=2.0e-6):
     """Closed-loop run from the calibrated band with the control node 60 mV off lock."""
-    code = calibrated_band(corner, channel)
-    vlock, kvco = locked_voltage(corner, code, channel)
-    state = steady_state(corner, code, vlock)
-    icp = pump_current(corner, vlock)
-    delay, _, _ = aligned_start(corner, code, channel, vlock, state)
-    target, charge = locked_offset(corner, code, channel, vlock, state, delay, icp)
-    state = steady_state(corner, code, vlock + 0.0585)
-    delay, (vctrl0, vz0), _ = aligned_start(corner, code, channel, vlock, state,
-                                            target_phase=target)
+    cpu_start = child_cpu()
+    cache = {}
+
+    def frequency(code, vctrl):
+        key = (code, round(vctrl, 6))
+        if key not in cache:
+            cache[key] = steady_state(corner, code, vctrl, with_frequency=True)
+        return cache[key][1]
+
+    # band and Vlock on the oscillator alone
+    code = calibrated_band(corner, channel, frequency)
+    estimate, kvco = oscillator_vlock(corner, code, channel, frequency)
+    icp = pump_current(corner, estimate)
+
+    # Vlock and the locked offset from the held whole netlist, read once its drift has settled
+    delay = 0.5e-9
+    held_runs = 0
+    while True:
+        held = held_loop(corner, code, channel, estimate,
+                         cache[(code, round(estimate, 6))][0], delay, icp)
+        held_runs += 1
+        vlock = estimate + (channel - held["freq"]) / kvco
+        if abs(vlock - estimate) < 0.003 or held_runs == 2:
+            break
+        estimate = vlock
+        frequency(code, estimate)
+
+    # start 60 mV off, its phase predicted from the held run and the faster first period
+    frequency(code, vlock + 0.0585)
+    state = cache[(code, round(vlock + 0.0585, 6))][0]
+    early = TREF * kvco * (vlock + 0.0585 - estimate) / channel
+    delay += held["phase"] - early - held["aim"]
+    delay, (vctrl0, vz0), alignments = aligned_start(corner, code, channel, vlock, state, delay,
+                                                     held["aim"])
     start = PRE + delay
     release = start + TREF - 1e-9
+    aligned = child_cpu()
     data = simulate(corner, "settle", code=code, stop=start + length + TREF + 2e-9,
                     vctrl=vctrl0, vz=vz0, mode="closed", channel=channel, delay=delay,
                     state=state, release=release)
+    finished = child_cpu()
 
     vctrl, vz, phase = start_state(data, corner.vdd)
     problems = measure.check_start(vctrl, vz, vlock)
-    if abs(phase - target) >= 50e-12:
-        problems.append(f"first edges {(phase - target) * 1e12:.0f} ps from the aim")
+    if abs(phase - held["aim"]) >= 50e-12:
+        problems.append(f"first edges {(phase - held['aim']) * 1e12:.0f} ps from the aim")
     if problems:
         raise SystemExit("settling start out of range: " + "; ".join(problems))
 
@@ -400,20 +458,29 @@ def settle(corner, channel, length=2.0e-6):
     lock_phase = [fdiv - compared[np.argmin(np.abs(compared - fdiv))] for fdiv in fdiv_edges[tail]]
     if not lock_phase:
         raise SystemExit("no fdiv edge in the last 0.5 us")
-    return {
+    figures = {
         "band_code": code,
         "vlock_v": vlock,
+        "vlock_correction_mv": 1e3 * (vlock - estimate),
+        "held_drift_khz": held["drift"] / 1e3,
+        "held_runs": held_runs,
         "kvco_mhz_v": kvco / 1e6,
         "start_vctrl_mv": 1e3 * (vctrl - vlock),
         "start_vz_mv": 1e3 * (vz - vlock),
         "start_phase_ps": 1e12 * phase,
         "lock_phase_ps": 1e12 * float(np.mean(lock_phase)),
         "start_offset_ps": 1e12 * (phase - float(np.mean(lock_phase))),
-        "offset_aim_ps": 1e12 * target,
-        "offset_charge_fc": 1e15 * charge,
+        "offset_aim_ps": 1e12 * held["aim"],
+        "offset_charge_fc": 1e15 * held["charge"],
+        "block_charge_fc": 1e15 * block_charge(corner, vlock),
         "icp_ua": 1e6 * icp,
+        "alignment_runs": alignments,
         "settle_us": (settled - start) * 1e6,
         "error_khz": abs(mean - channel) / 1e3,
         "power_mw": 1e3 * measure.power(data["time"], data["i(vsup)"], corner.vdd,
                                         start + 1.5e-6, start + length),
-    }, data
+        "preparation_cpu_min": (aligned - cpu_start) / 60,
+        "main_cpu_min": (finished - aligned) / 60,
+        "preparation_share_pct": 100 * (aligned - cpu_start) / (finished - aligned),
+    }
+    return figures, data

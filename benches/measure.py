@@ -101,6 +101,24 @@ def settling_time(times, freqs, target, tolerance, until):
     return float(t0 + (t1 - t0) * (e0 - tolerance) / (e0 - e1))
 
 
+def settled_from(freqs, limit):
+    """First period from which the frequency moves by less than limit a period.
+
+    Fails unless at least the last two periods are settled, so a record that still drifts
+    at its end never gives a reading.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.size < 3:
+        raise MeasureError("fewer than three periods to judge the drift")
+    steps = np.abs(np.diff(freqs))
+    moving = np.nonzero(steps >= limit)[0]
+    first = 0 if moving.size == 0 else int(moving[-1]) + 1
+    if freqs.size - first < 3:
+        raise MeasureError(f"still drifting by {steps[-1] / 1e3:.0f} kHz a period at the end, "
+                           f"against {limit / 1e3:.0f} kHz")
+    return first
+
+
 def mean_frequency(cycle_times, start, stop):
     """Mean frequency from VCO cycles between two times."""
     phase = cycle_phase(cycle_times, [start, stop])

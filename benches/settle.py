@@ -15,12 +15,15 @@ def main():
     parser.add_argument("--channel", type=float,
                         default=float(os.environ.get("SIGNOFF_CHANNEL", 2444)),
                         help="channel in MHz")
+    parser.add_argument("--max-step", default=loop_run.MAX_STEP,
+                        help="transient step limit of every whole-loop run, such as 4p")
     args = parser.parse_args()
     channel = args.channel * 1e6
     if round(channel) not in {round(c) for c in loop_run.CHANNELS}:
         raise SystemExit(f"{args.channel} MHz is not a Chortune channel")
 
     corner = loop_run.Corner.from_environment()
+    corner.max_step = args.max_step
     started = time.time()
     figures, _ = loop_run.settle(corner, channel)
     figures["run_min"] = (time.time() - started) / 60

@@ -153,3 +153,27 @@ def test_loop_margin_near_the_design_point():
     # 70 degrees of filter phase less about 7 degrees of sampling delay at 1 MHz
     assert crossing == pytest.approx(1e6, rel=0.15)
     assert margin == pytest.approx(63, abs=2.5)
+
+
+@pytest.mark.parametrize("case", sorted(CASES.glob("held_*.json")), ids=lambda p: p.stem)
+def test_held_drift_check(case):
+    data = json.loads(case.read_text())
+    freqs = np.array(data["freqs_mhz"]) * 1e6
+    if data["passes"]:
+        assert measure.settled_from(freqs, 20e3) == data["settled_from"]
+    else:
+        with pytest.raises(measure.MeasureError):
+            measure.settled_from(freqs, 20e3)
+
+
+def test_held_drift_in_both_directions_and_short_records():
+    rising = 2.444e9 + np.array([-3e6, -1e6, -30e3, -5e3, 0, 2e3])
+    assert measure.settled_from(rising, 20e3) == 3
+    assert measure.settled_from(2 * rising[-1] - rising, 20e3) == 3
+    # a 10 kHz step a period passes a 20 kHz limit and fails a 5 kHz one
+    ramp = 2.444e9 + 10e3 * np.arange(6)
+    assert measure.settled_from(ramp, 20e3) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from(ramp, 5e3)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from(rising[:2], 20e3)
