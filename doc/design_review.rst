@@ -104,3 +104,92 @@ it. No limit was eased by any fix.
        reference edges meet within 50 ps.
      - settle bench prints ``start_offset_ps`` against the locked offset, a project row of
        50 ps; logic testbench checks the first edge window
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read block by block with its records at tt and measured in short runs of
+its own blocks. R3.1 to R3.7 come from that reading, and R3.8 to R3.11 from a second reading
+of the changed plan, by arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The varactor gates settle with 124 ns through 11 kOhm and the vvar divider, so the held
+       oscillator still drifted by 2 MHz when Vlock was read, and the loop had to move Cz by
+       7.6 mV. Settling measured the bench's start.
+     - blocker
+     - vvar from a regulator with a follower output, gate resistors of 12 kOhm on 2.5 pF
+       (30 ns), about 3% of tank Q. Vlock is read from the held whole netlist only from the
+       period on which its frequency moves by less than 20 kHz a period.
+     - settle bench prints ``held_drift_khz`` and stops on a drifting record;
+       ``tests/cases/held_drifting.json`` fails that check
+   * - R3.2
+     - vvar was 11/18 of vdd while the varactor's transition moves by +-0.11 V with process,
+       so Kvco fell to 16 to 26 MHz/V at the range ends at three corners and the margin to 35
+       to 45 degrees.
+     - blocker
+     - Two staggered varactor pairs on vvar and 0.6 vvar, vvar from an nfet Vgs that does not
+       follow vdd, loop gain recentred.
+     - loop bench prints every band's Kvco span and the phase margin at every corner
+   * - R3.3
+     - Kvco was taken from 30 ns runs while the gate bias still settled.
+     - minor
+     - The loop bench starts its runs from the oscillator's running state.
+     - loop bench
+   * - R3.4
+     - The vco and vco_noise benches drove vvar from an ideal source that no block makes.
+     - major
+     - Both benches take vvar from the bias block.
+     - vco and vco_noise benches at every corner
+   * - R3.5
+     - The pump and phase detector alone deliver 37.8 fC a period at zero skew, the loop's
+       held run 95 fC.
+     - major
+     - Both charges are printed side by side for the model. The difference is not yet found
+       or reduced.
+     - settle bench prints ``block_charge_fc`` and ``offset_charge_fc``
+   * - R3.6
+     - A new user needed four commands, and ``make sim`` stopped after two hours with no result.
+     - major
+     - ``make sim`` and ``make test`` install the packages that they import and list each
+       ngspice run with its simulated and CPU time as it ends.
+     - a clean clone on this machine
+   * - R3.7
+     - ivco moved by -21% at ss_hot, and S was 16.6 to 24.3 MHz against 20 to 24 MHz.
+     - minor
+     - Tail reference and bank resized with the bias.
+     - vco and bands benches at every corner
+   * - R3.8
+     - A budget of 250 CPU-minutes would need a 16 ps step and about 5000 ppm of frequency
+       error.
+     - blocker
+     - 400 CPU-minutes at an 8 ps step, with the search holding only the blocks that act
+       during it.
+     - the README's CPU table
+   * - R3.9
+     - Ten long runs on eight cores run two deep, so the wall time is about twice the longest
+       run.
+     - major
+     - Longest rows first. The README gives the order and the wall time.
+     - the README's CPU table
+   * - R3.10
+     - An ideal code taken near the final code hides a search that went far wrong.
+     - major
+     - The search bench walks from the final code until two adjacent codes bracket the
+       channel on the oscillator alone.
+     - ``tests/cases/search_eight_off.json`` reads back a code error of 8
+   * - R3.11
+     - A phase aim from a pump-and-PFD run that is 57 fC off the loop moves the start by about
+       375 ps while the start check still passes.
+     - major
+     - The aim comes from the held whole-netlist run with the pump running, and the block
+       run's charge is printed beside it.
+     - settle bench prints ``block_charge_fc`` and ``offset_charge_fc``
