@@ -26,9 +26,10 @@ MAX_STEP = "8p"
 LOGIC_DELAY = "1.5n"
 
 # The first reference edge, which releases the loop, comes this long after t = 0. The slow
-# oscillator nodes start at their running state, so this only covers the tank's amplitude
-# and the prescaler's first cycles while the bench holds the control and stored nodes.
-PRE = 60e-9
+# oscillator nodes start at their running state, but the varactor gates shift again while
+# the tank's amplitude builds up, and the frequency settles with about 40 ns. At 80 ns it is
+# within about 1 MHz, which costs the start under 20 ps of phase.
+PRE = 80e-9
 
 # Vlock is read only once the held frequency moves by less than this from one reference
 # period to the next.
@@ -211,12 +212,11 @@ wrdata {out} all
 """
 
 
-def steady_state(corner, code, vctrl, stop=250e-9, max_step=None, with_frequency=False):
+def steady_state(corner, code, vctrl, stop=170e-9, max_step=None, with_frequency=False):
     """Mean voltages of the oscillator's inner nodes once its bias networks have settled.
 
-    The varactor gates and the bank switch drains are biased through large resistors and
-    take 100 to 200 ns to settle after the tank starts, and vvar behind them longer. The
-    loop runs start them here. The prescaler is its input capacitance, and the control node
+    The varactor gates settle with about 30 ns after the tank starts, and the bank switch
+    drains take longer. The loop runs start them here. The prescaler is its input capacitance, and the control node
     is held through 1 kOhm.
     """
     vdd = corner.vdd
@@ -294,7 +294,7 @@ def pump_current(corner, vctrl):
     return float(np.interp(vctrl, points, [icp[point] for point in points]))
 
 
-def block_charge(corner, vctrl, periods=6):
+def block_charge(corner, vctrl, periods=4):
     """Pump charge a reference period at zero skew from bias, phase detector, pump and OTA."""
     template = (ROOT / "benches" / "pump_charge.sp").read_text()
     stop = (periods + 1) * TREF
@@ -333,38 +333,50 @@ def start_state(data, vdd):
             float(fdiv_edges[0] - edge))
 
 
-def held_loop(corner, code, channel, vctrl, state, delay, icp, periods=6):
-    """Whole netlist with the pump running into the held control and stored nodes.
+def open_vlock(corner, code, channel, estimate, state, kvco, stop=230e-9):
+    """Vlock from the whole netlist held open at the estimate, read once its drift settles.
 
-    The VCO stays near the channel, so the phase stays near where the release put it and the
-    bench sources take the pump's charge, which is Q0 + Icp * offset a period. One run gives
-    the held frequency of each period, the charge a period and the locked offset (the
-    measured offset less Q / Icp).
+    The pump is off and both filter nodes are held through 1 kOhm. The frequency of each
+    reference period is taken back from the end of the run, and only periods after the last
+    one that moved by 20 kHz or more count.
+    """
+    data = simulate(corner, "vlock", code=code, stop=stop, vctrl=estimate, vz=estimate,
+                    mode="open", state=state)
+    boundaries = np.arange(stop - 1e-9, 5e-9, -TREF)[::-1]
+    _, freqs = measure.period_frequency(vco_cycles(data), boundaries)
+    settled = measure.settled_from(freqs, DRIFT_LIMIT)
+    freq = float(np.mean(freqs[settled:]))
+    return estimate + (channel - freq) / kvco, float(abs(freqs[-1] - freqs[-2]))
+
+
+def held_loop(corner, code, channel, vlock, state, delay, icp, periods=3):
+    """Locked offset from the whole netlist with the pump running into the held filter nodes.
+
+    At Vlock the VCO stays on the channel, so the phase stays near where the release put it
+    and the bench sources take the pump's charge, which is Q0 + Icp * offset a period. The
+    locked offset is the measured one less Q / Icp.
     """
     stop = PRE + delay + (periods + 1) * TREF + 2e-9
-    data = simulate(corner, "held", code=code, stop=stop, vctrl=vctrl, vz=vctrl, mode="closed",
-                    channel=channel, delay=delay, state=state, release=None,
+    data = simulate(corner, "offset", code=code, stop=stop, vctrl=vlock, vz=vlock,
+                    mode="closed", channel=channel, delay=delay, state=state, release=None,
                     extra=["i(vhold_c)", "i(vhold_z)"])
     ref_edges, fdiv_edges = first_edges(data, corner.vdd)
-    compared = ref_edges[1:periods + 2]
-    if compared.size < periods + 1:
-        raise measure.MeasureError("too few compared edges in the held run")
-    _, freqs = measure.period_frequency(vco_cycles(data), compared)
-    settled = measure.settled_from(freqs, DRIFT_LIMIT)
+    edges = ref_edges[1:periods + 2]
+    if edges.size < periods + 1:
+        raise measure.MeasureError("too few compared edges in the offset run")
+    _, freqs = measure.period_frequency(vco_cycles(data), edges)
 
     # charge and offset over the same whole periods, centred on the compared edges
-    edges = compared[settled:]
     start, end = edges[0] - TREF / 2, edges[-1] - TREF / 2
     keep = (data["time"] >= start) & (data["time"] <= end)
     current = data["i(vhold_c)"] + data["i(vhold_z)"]
     charge = np.trapezoid(current[keep], data["time"][keep]) / (edges.size - 1)
     offsets = [fdiv_edges[np.argmin(np.abs(fdiv_edges - edge))] - edge for edge in edges[:-1]]
     return {
-        "freq": float(np.mean(freqs[settled:])),
-        "drift": float(abs(freqs[-1] - freqs[-2])),
+        "error": float(np.mean(freqs) - channel),
         "charge": float(charge),
         "aim": float(np.mean(offsets)) - charge / icp,
-        "phase": float(fdiv_edges[0] - compared[0]),
+        "phase": float(fdiv_edges[0] - edges[0]),
     }
 
 
@@ -413,23 +425,17 @@ def settle(corner, channel, length=2.0e-6):
     estimate, kvco = oscillator_vlock(corner, code, channel, frequency)
     icp = pump_current(corner, estimate)
 
-    # Vlock and the locked offset from the held whole netlist, read once its drift has settled
+    # Vlock from the whole netlist held open, then the locked offset with the pump running
+    vlock, drift = open_vlock(corner, code, channel, estimate,
+                              cache[(code, round(estimate, 6))][0], kvco)
+    frequency(code, vlock)
     delay = 0.5e-9
-    held_runs = 0
-    while True:
-        held = held_loop(corner, code, channel, estimate,
-                         cache[(code, round(estimate, 6))][0], delay, icp)
-        held_runs += 1
-        vlock = estimate + (channel - held["freq"]) / kvco
-        if abs(vlock - estimate) < 0.003 or held_runs == 2:
-            break
-        estimate = vlock
-        frequency(code, estimate)
+    held = held_loop(corner, code, channel, vlock, cache[(code, round(vlock, 6))][0], delay, icp)
 
     # start 60 mV off, its phase predicted from the held run and the faster first period
     frequency(code, vlock + 0.0585)
     state = cache[(code, round(vlock + 0.0585, 6))][0]
-    early = TREF * kvco * (vlock + 0.0585 - estimate) / channel
+    early = TREF * kvco * 0.0585 / channel
     delay += held["phase"] - early - held["aim"]
     delay, (vctrl0, vz0), alignments = aligned_start(corner, code, channel, vlock, state, delay,
                                                      held["aim"])
@@ -462,8 +468,8 @@ def settle(corner, channel, length=2.0e-6):
         "band_code": code,
         "vlock_v": vlock,
         "vlock_correction_mv": 1e3 * (vlock - estimate),
-        "held_drift_khz": held["drift"] / 1e3,
-        "held_runs": held_runs,
+        "held_drift_khz": drift / 1e3,
+        "offset_run_error_khz": held["error"] / 1e3,
         "kvco_mhz_v": kvco / 1e6,
         "start_vctrl_mv": 1e3 * (vctrl - vlock),
         "start_vz_mv": 1e3 * (vz - vlock),
