@@ -36,7 +36,7 @@ $(LOGIC): $(RTL)
 LAYOUTS := cp_core ota
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py layout/devices.py
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) $< $@
 

@@ -22,11 +22,11 @@ rdn dn_s dn 1k
 rdnb dnb_s dnb 1k
 xpump up upb dn dnb vctrl dummy icp vdd 0 cp_core
 
-* loop opened for ac, closed at dc
+* loop opened for ac by a series source, closed at dc
+* fb drives only gates, so this opens the loop exactly. A 1 kH and 1 F break gave a
+* noisy ac solution on the extracted netlist at ss_hot.
 xota vctrl fb dummy iota vdd 0 ota
-lbreak dummy fb 1e3
-cbreak fb probe 1
-vprobe probe 0 dc 0 ac 1
+vprobe fb dummy dc 0 ac 1
 
 .control
 save v(dummy) v(fb) v(vctrl)
