@@ -212,11 +212,11 @@ wrdata {out} all
 """
 
 
-def steady_state(corner, code, vctrl, stop=170e-9, max_step=None, with_frequency=False):
+def steady_state(corner, code, vctrl, stop=250e-9, max_step=None, with_frequency=False):
     """Mean voltages of the oscillator's inner nodes once its bias networks have settled.
 
-    The varactor gates settle with about 30 ns after the tank starts, and the bank switch
-    drains take longer. The loop runs start them here. The prescaler is its input capacitance, and the control node
+    The varactor gates settle with about 30 ns after the tank starts, and the off bank
+    switch drains with about 100 ns. The loop runs start them here. The prescaler is its input capacitance, and the control node
     is held through 1 kOhm.
     """
     vdd = corner.vdd
@@ -333,20 +333,26 @@ def start_state(data, vdd):
             float(fdiv_edges[0] - edge))
 
 
-def open_vlock(corner, code, channel, estimate, state, kvco, stop=230e-9):
+def open_vlock(corner, code, channel, estimate, state, kvco, stops=(300e-9, 450e-9)):
     """Vlock from the whole netlist held open at the estimate, read once its drift settles.
 
     The pump is off and both filter nodes are held through 1 kOhm. The frequency of each
     reference period is taken back from the end of the run, and only periods after the last
-    one that moved by 20 kHz or more count.
+    one that moved by 20 kHz or more count. A record that still drifts is run again longer.
     """
-    data = simulate(corner, "vlock", code=code, stop=stop, vctrl=estimate, vz=estimate,
-                    mode="open", state=state)
-    boundaries = np.arange(stop - 1e-9, 5e-9, -TREF)[::-1]
-    _, freqs = measure.period_frequency(vco_cycles(data), boundaries)
-    settled = measure.settled_from(freqs, DRIFT_LIMIT)
-    freq = float(np.mean(freqs[settled:]))
-    return estimate + (channel - freq) / kvco, float(abs(freqs[-1] - freqs[-2]))
+    for stop in stops:
+        data = simulate(corner, "vlock", code=code, stop=stop, vctrl=estimate, vz=estimate,
+                        mode="open", state=state)
+        boundaries = np.arange(stop - 1e-9, 5e-9, -TREF)[::-1]
+        _, freqs = measure.period_frequency(vco_cycles(data), boundaries)
+        try:
+            settled = measure.settled_from(freqs, DRIFT_LIMIT)
+        except measure.MeasureError as error:
+            print(f"vlock: {error}", file=sys.stderr, flush=True)
+            continue
+        freq = float(np.mean(freqs[settled:]))
+        return estimate + (channel - freq) / kvco, float(abs(freqs[-1] - freqs[-2])), stop
+    raise SystemExit(f"held oscillator still drifting after {stops[-1] * 1e9:.0f} ns")
 
 
 def held_loop(corner, code, channel, vlock, state, delay, icp, periods=3):
@@ -426,8 +432,8 @@ def settle(corner, channel, length=2.0e-6):
     icp = pump_current(corner, estimate)
 
     # Vlock from the whole netlist held open, then the locked offset with the pump running
-    vlock, drift = open_vlock(corner, code, channel, estimate,
-                              cache[(code, round(estimate, 6))][0], kvco)
+    vlock, drift, held_ns = open_vlock(corner, code, channel, estimate,
+                                       cache[(code, round(estimate, 6))][0], kvco)
     frequency(code, vlock)
     delay = 0.5e-9
     held = held_loop(corner, code, channel, vlock, cache[(code, round(vlock, 6))][0], delay, icp)
@@ -469,6 +475,7 @@ def settle(corner, channel, length=2.0e-6):
         "vlock_v": vlock,
         "vlock_correction_mv": 1e3 * (vlock - estimate),
         "held_drift_khz": drift / 1e3,
+        "held_run_ns": held_ns * 1e9,
         "offset_run_error_khz": held["error"] / 1e3,
         "kvco_mhz_v": kvco / 1e6,
         "start_vctrl_mv": 1e3 * (vctrl - vlock),
