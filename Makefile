@@ -34,11 +34,16 @@ $(LOGIC): $(RTL)
 
 # drawn core, GDS into build/ only
 LAYOUTS := cp_core ota
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/extracted/%_merged.spice)
 
 build/layout/%.gds: layout/%.py layout/devices.py
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) $< $@
+
+# the loop runs take the extracted netlist with its fingers merged, at half the cost a step
+build/extracted/%_merged.spice: build/layout/%.gds layout/merge.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 # signoff prints the bench's figures at the end, so the runs' progress is shown from its log
 SETTLE_LOG := build/signoff/chortune.sim.settle/spec/settle/tt/command.log
