@@ -18,7 +18,6 @@ VCTRL_HIGH = 1.1
 CODES = range(16)
 PERIODS = 30
 COUNT_MHZ = 13
-VVAR_OFFSET = 0.767
 
 # band bits from ideal sources through 200 ohm, set by the parameters b3 to b0
 BAND_BITS = """vb3 bs3 0 {vdd*b3}
@@ -41,13 +40,18 @@ rivco vddc itail {{100k/max(tail, 1e-6)}}
 iibuf vddb ibias 25u
 ribuf vddb ibias 100k
 
-* control, varactor bias and band bits through source impedances
+* varactor bias from the bias block, its other outputs into their loads
+xbias vddc ivco_spare ibias_spare icml icp iota vvar vddc 0 bias
+rivco_spare ivco_spare vddc 20k
+ribias_spare ibias_spare vddc 40k
+ricml icml vddc 10k
+ricp icp vddc 20k
+riota iota vddc 50k
+
+* control and band bits through source impedances
 vvc vcs 0 {{vc}}
 rvc vcs vctrl 1k
 cvc vctrl 0 0.9p
-* The vvar stand-in follows the varactor threshold of the corner, as the bias must.
-vvv vvs 0 {{{vvar}+cnwvc_vt1}}
-rvv vvs vvar 10k
 {band_bits}
 
 xcoil tank_p tank_n vddc coil
@@ -61,6 +65,9 @@ cln lo_n 0 50f
 * Kick the tank by 60 mV only. A larger step drives tens of mA into the coil at once, and the
 * rectified swing then holds the bank and varactor bias nodes off for over 100 ns.
 .ic v(tank_p)={{vdd+0.03}} v(tank_n)={{vdd-0.03}}
+* A guess for the vvar regulator keeps gmin stepping from swinging the varactor gates by
+* hundreds of volts, which the varactor model reports as an error.
+.nodeset v(vvar)=1.3 v(xbias.vhigh)=0.6
 """
 
 
@@ -78,6 +85,9 @@ cvc vctrl 0 0.9p
 
 
 .ic v(tank_p)={{vdd+0.03}} v(tank_n)={{vdd-0.03}}
+* A guess for the vvar regulator keeps gmin stepping from swinging the varactor gates by
+* hundreds of volts, which the varactor model reports as an error.
+.nodeset v(vvar)=1.3 v(xbias.vhigh)=0.6
 """
 
 # The varactor gates and the bank drains settle 150 to 200 ns after the tank starts, so

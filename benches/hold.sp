@@ -11,8 +11,8 @@ xbuf hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 xhold hold vctrl vz vdd 0 vhold
 xfilter vctrl vz 0 filter
 
-* VCO varactor load on vctrl, and wire
-cvco vctrl 0 0.4p
+* VCO varactor load on vctrl at its largest, and wire
+cvco vctrl 0 1.8p
 cwire vz 0 20f
 
 * second copy with hold low, control nodes forced for the leakage

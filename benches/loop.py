@@ -17,21 +17,27 @@ DIVIDE = 94
 POINTS = (0.5, 0.8, 1.1)
 # Kvco at each point from a secant that stays inside 0.5 to 1.1 V
 SECANTS = {0.5: (0.5, 0.6), 0.8: (0.75, 0.85), 1.1: (1.0, 1.1)}
-CYCLES = 40
+CYCLES = 22
+# Each code holds its first control voltage while the tank and the varactor gates settle,
+# then steps through the rest. The count window closes each hold.
+FIRST_NS = 90
+STEP_NS = 30
+WINDOW_NS = 12
 
 VCO_DECK = """* vco sweep for Kvco
 .include {header}
 .include {netlist}
-.param vc=0.8 b3=0 b2=0 b1=0 b0=0
+.param b3=0 b2=0 b1=0 b0=0
 {oscillator}
 vsup vdd 0 {vdd}
-vvc vc_source 0 {{vc}}
+vvc vc_source 0 pwl({steps})
 rvc vc_source vctrl 1k
 vb3 band3 0 {{b3*{vdd}}}
 vb2 band2 0 {{b2*{vdd}}}
 vb1 band1 0 {{b1*{vdd}}}
 vb0 band0 0 {{b0*{vdd}}}
 .ic v(tank_p)={tank_p} v(tank_n)={tank_n}
+.nodeset v(vvar)=1.3 v(xbias.vhigh)=0.6
 .control
 save v(tank_p) v(tank_n)
 {runs}
@@ -43,18 +49,33 @@ RUN = """alterparam b3={b3}
 alterparam b2={b2}
 alterparam b1={b1}
 alterparam b0={b0}
-alterparam vc={vc}
 reset
-tran 2p 30n 0 4p
+tran 2p {stop}n 0 4p
 let vd = v(tank_p) - v(tank_n)
-meas tran t_first when vd=0 rise=20
-meas tran t_last when vd=0 rise={last}
+{points}
+destroy all
+"""
+
+POINT = """meas tran t_first when vd=0 rise=1 from={start}n
+meas tran t_last when vd=0 rise={last} from={start}n
 if t_last > t_first
   let f_mhz = {cycles} / (t_last - t_first) / 1e6
   echo point {code} {vc} $&f_mhz
 end
-destroy all
 """
+
+
+def hold_end(index):
+    return FIRST_NS + STEP_NS * index
+
+
+def steps_pwl(voltages):
+    points = [f"0 {voltages[0]}"]
+    for index, voltage in enumerate(voltages[1:]):
+        edge = hold_end(index)
+        points += [f"{edge}n {voltages[index]}", f"{edge + 0.5}n {voltage}"]
+    return " ".join(points)
+
 
 PUMP_DECK = """* pump currents for the loop gain
 .include {header}
@@ -120,11 +141,16 @@ wrdata {out} zr zi
 
 def run(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
+    loop_run.one_thread(folder)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                             text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log:
+    # Gmin stepping at the start of some oscillator runs passes the varactor model through
+    # an out-of-range cosh and then converges, so only that message is let through.
+    errors = [line for line in log.splitlines()
+              if "Error" in line and "out of range for cosh" not in line]
+    if result.returncode != 0 or errors:
         raise SystemExit(f"ngspice failed in {name}: see {name}.log")
     return log
 
@@ -144,11 +170,13 @@ def vco_frequencies(folder, header, netlist, vdd):
     runs = []
     for code in range(16):
         b3, b2, b1, b0 = ((code >> bit) & 1 for bit in (3, 2, 1, 0))
-        for vc in voltages:
-            runs.append(RUN.format(b3=b3, b2=b2, b1=b1, b0=b0, vc=vc, code=code,
-                                   cycles=CYCLES, last=20 + CYCLES))
+        points = [POINT.format(start=hold_end(index) - WINDOW_NS, last=1 + CYCLES,
+                               cycles=CYCLES, code=code, vc=vc)
+                  for index, vc in enumerate(voltages)]
+        runs.append(RUN.format(b3=b3, b2=b2, b1=b1, b0=b0, stop=hold_end(len(voltages) - 1) + 1,
+                               points="".join(points)))
     log = run(folder, "vco", VCO_DECK.format(header=header, netlist=netlist, vdd=vdd,
-                                             oscillator=oscillator(),
+                                             oscillator=oscillator(), steps=steps_pwl(voltages),
                                              tank_p=vdd + 0.1, tank_n=vdd - 0.1,
                                              runs="\n".join(runs)))
     found = parse(log, "point", 3)

@@ -171,8 +171,16 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def one_thread(folder):
+    """ngspice reads .spiceinit from its working folder, and every run keeps to one thread."""
+    init = Path(folder) / ".spiceinit"
+    if not init.exists():
+        init.write_text("set num_threads=1\n")
+
+
 def ngspice(folder, name, simulated):
     """One batch run of NAME.sp in folder, with its name, length and CPU time on stderr."""
+    one_thread(folder)
     before = child_cpu()
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                          text=True)

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
-from loop_run import TREF, Corner, logic_lines, steady_state  # noqa: E402
+from loop_run import TREF, Corner, logic_lines, one_thread, steady_state  # noqa: E402
 
 CHANNEL = 2444e6
 CODES = 16
@@ -132,6 +132,7 @@ def run_search(corner):
     path.write_text(deck(corner, out))
     if out.exists():
         out.unlink()
+    one_thread(corner.folder)
     run = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
                          capture_output=True, text=True)
     (corner.folder / "search.log").write_text(run.stdout + run.stderr)

@@ -106,6 +106,7 @@ def main():
     (folder / "startup.sp").write_text(DECK.format(
         header=header, netlist=netlist, vdd=vdd, oscillator=oscillator("en"), enable=ENABLE, enable_end=ENABLE + 0.1e-9,
         stop=STOP, saved=saved, out=out))
+    loop_run.one_thread(folder)
     run = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "startup.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not out.exists():

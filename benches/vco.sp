@@ -6,21 +6,22 @@ VCO core, coil and buffer: frequency, current, amplitude and device voltages
 vsvco vddc 0 {vdd}
 vsbuf vddb 0 {vdd}
 
-* bias currents as PMOS mirror stand-ins
-iivco vddc itail 50u
-rivco vddc itail 100k
+* bias block on its own supply, tail current and vvar from it
+vsbias vddbias 0 {vdd}
+xbias vddbias itail ibias_unused icml icp iota vvar vddbias 0 bias
+ricml icml vddbias 10k
+ricp icp vddbias 20k
+riota iota vddbias 50k
+ribu ibias_unused vddbias 40k
 iibuf vddb ibias 25u
 ribuf vddb ibias 100k
 
-* control, varactor bias and band bits through source impedances
+* control and band bits through source impedances
 vvc vcs 0 dc {vc} ac 1
 rvc vcs vctrl 1k
 * loop filter stand-in
 cvc vctrl 0 0.9p
 vmeas vctrl vctrl_pin 0
-* The vvar stand-in follows the varactor threshold of the corner, as the bias must.
-vvv vvs 0 {0.767+cnwvc_vt1}
-rvv vvs vvar 10k
 vb3 bs3 0 {vdd*b3}
 vb2 bs2 0 {vdd*b2}
 vb1 bs1 0 {vdd*b1}
@@ -43,9 +44,12 @@ cln lo_n 0 50f
 * Kick the tank by 60 mV only. A larger step drives tens of mA into the coil at once, and the
 * rectified swing then holds the bank and varactor bias nodes off for over 100 ns.
 .ic v(tank_p)={vdd+0.03} v(tank_n)={vdd-0.03}
+* Without a guess for the vvar regulator, gmin stepping can swing the varactor gates by
+* hundreds of volts on the way, which the varactor model reports as an error.
+.nodeset v(vvar)=1.3 v(xbias.vhigh)=0.6
 
 .control
-save v(tank_p) v(tank_n) i(vmeas) v(vctrl_pin) i(vsvco) i(vsbuf) v(pre_p) v(pre_n) v(lo_p) v(lo_n) v(itail) v(ibias) v(vctrl) v(xvco.gate3) v(xvco.gate2) v(xvco.gate1) v(xvco.gate0) v(vddc) v(xvco.tail) v(xvco.gate_p) v(xvco.gate_n) v(xvco.sw0p) v(xvco.sw0n) v(xvco.sw1p) v(xvco.sw1n) v(xvco.sw2p) v(xvco.sw2n) v(xvco.sw3p) v(xvco.sw3n) v(xbuf.in_p) v(xbuf.in_n) v(xbuf.tail1) v(xbuf.tail2)
+save i(vsbias) v(tank_p) v(tank_n) i(vmeas) v(vctrl_pin) i(vsvco) i(vsbuf) v(pre_p) v(pre_n) v(lo_p) v(lo_n) v(itail) v(ibias) v(vctrl) v(xvco.gate3) v(xvco.gate2) v(xvco.gate1) v(xvco.gate0) v(vddc) v(xvco.tail) v(xvco.gate_hp) v(xvco.gate_hn) v(xvco.gate_lp) v(xvco.gate_ln) v(vvar) v(xvco.sw0p) v(xvco.sw0n) v(xvco.sw1p) v(xvco.sw1n) v(xvco.sw2p) v(xvco.sw2n) v(xvco.sw3p) v(xvco.sw3n) v(xbuf.in_p) v(xbuf.in_n) v(xbuf.tail1) v(xbuf.tail2)
 set worst = 0
 set worstmim = 0
 
@@ -75,7 +79,7 @@ foreach run 1 2 3
 
   * device terminal pairs, MOSFETs and varactors
   let peak = 0
-  foreach pair v(tank_p)-v(tank_n) v(tank_p)-v(xvco.tail) v(tank_n)-v(xvco.tail) v(xvco.tail) v(xvco.tail)-v(itail) v(itail) v(xvco.sw0p)-v(xvco.gate0) v(xvco.sw0n)-v(xvco.gate0) v(xvco.sw0p) v(xvco.sw0n) v(xvco.gate0) v(xvco.sw1p)-v(xvco.gate1) v(xvco.sw1n)-v(xvco.gate1) v(xvco.sw1p) v(xvco.sw1n) v(xvco.gate1) v(xvco.sw2p)-v(xvco.gate2) v(xvco.sw2n)-v(xvco.gate2) v(xvco.sw2p) v(xvco.sw2n) v(xvco.gate2) v(xvco.sw3p)-v(xvco.gate3) v(xvco.sw3n)-v(xvco.gate3) v(xvco.sw3p) v(xvco.sw3n) v(xvco.gate3) v(xvco.gate_p)-v(vctrl) v(xvco.gate_n)-v(vctrl) v(xvco.gate_p) v(xvco.gate_n) v(vctrl) v(ibias) v(pre_n)-v(xbuf.in_p) v(pre_p)-v(xbuf.in_n) v(pre_n)-v(xbuf.tail1) v(pre_p)-v(xbuf.tail1) v(xbuf.in_p)-v(xbuf.tail1) v(xbuf.in_n)-v(xbuf.tail1) v(xbuf.tail1) v(xbuf.tail1)-v(ibias) v(lo_n)-v(xbuf.in_p) v(lo_p)-v(xbuf.in_n) v(lo_n)-v(xbuf.tail2) v(lo_p)-v(xbuf.tail2) v(xbuf.in_p)-v(xbuf.tail2) v(xbuf.in_n)-v(xbuf.tail2) v(xbuf.tail2) v(xbuf.tail2)-v(ibias)
+  foreach pair v(tank_p)-v(tank_n) v(tank_p)-v(xvco.tail) v(tank_n)-v(xvco.tail) v(xvco.tail) v(xvco.tail)-v(itail) v(itail) v(xvco.sw0p)-v(xvco.gate0) v(xvco.sw0n)-v(xvco.gate0) v(xvco.sw0p) v(xvco.sw0n) v(xvco.gate0) v(xvco.sw1p)-v(xvco.gate1) v(xvco.sw1n)-v(xvco.gate1) v(xvco.sw1p) v(xvco.sw1n) v(xvco.gate1) v(xvco.sw2p)-v(xvco.gate2) v(xvco.sw2n)-v(xvco.gate2) v(xvco.sw2p) v(xvco.sw2n) v(xvco.gate2) v(xvco.sw3p)-v(xvco.gate3) v(xvco.sw3n)-v(xvco.gate3) v(xvco.sw3p) v(xvco.sw3n) v(xvco.gate3) v(xvco.gate_hp)-v(vctrl) v(xvco.gate_hn)-v(vctrl) v(xvco.gate_lp)-v(vctrl) v(xvco.gate_ln)-v(vctrl) v(xvco.gate_hp) v(xvco.gate_hn) v(xvco.gate_lp) v(xvco.gate_ln) v(vvar) v(vctrl) v(ibias) v(pre_n)-v(xbuf.in_p) v(pre_p)-v(xbuf.in_n) v(pre_n)-v(xbuf.tail1) v(pre_p)-v(xbuf.tail1) v(xbuf.in_p)-v(xbuf.tail1) v(xbuf.in_n)-v(xbuf.tail1) v(xbuf.tail1) v(xbuf.tail1)-v(ibias) v(lo_n)-v(xbuf.in_p) v(lo_p)-v(xbuf.in_n) v(lo_n)-v(xbuf.tail2) v(lo_p)-v(xbuf.tail2) v(xbuf.in_p)-v(xbuf.tail2) v(xbuf.in_n)-v(xbuf.tail2) v(xbuf.tail2) v(xbuf.tail2)-v(ibias)
     let d = vecmax(abs($pair) * win)
     if d > peak
       let peak = d
@@ -86,7 +90,7 @@ foreach run 1 2 3
   end
 
   * bank and coupling capacitors, for the record only
-  foreach pair v(tank_p)-v(xvco.sw0p) v(tank_p)-v(xvco.sw3p) v(tank_p)-v(xvco.gate_p) v(tank_p)-v(xbuf.in_p)
+  foreach pair v(tank_p)-v(xvco.sw0p) v(tank_p)-v(xvco.sw3p) v(tank_p)-v(xvco.gate_hp) v(tank_p)-v(xvco.gate_lp) v(tank_p)-v(xbuf.in_p)
     let d = vecmax(abs($pair) * win)
     if d > $worstmim
       set worstmim = $&d
@@ -114,6 +118,11 @@ foreach run 1 2 3
     echo amplitude_v = $&amplitude_v
     echo pre_swing_v = $&pre_swing_v
     echo lo_swing_v = $&lo_swing_v
+    meas tran vvar_v avg v(vvar) from=tstart to=tstop
+    meas tran bias_a avg i(vsbias) from=tstart to=tstop
+    let bias_ua = -bias_a * 1e6
+    echo vvar_v = $&vvar_v
+    echo bias_ua = $&bias_ua
   else
     let fend = 50 / (tstop - tstart) / 1e9
     echo end_f_ghz = $&fend

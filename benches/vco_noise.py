@@ -16,7 +16,7 @@ import numpy as np
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bands import BAND_BITS, TESTBENCH, VVAR_OFFSET, run_deck  # noqa: E402
+from bands import BAND_BITS, TESTBENCH, run_deck  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
@@ -95,7 +95,8 @@ def main():
         with open(init, "w") as handle:
             handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
-    bench = TESTBENCH.format(vvar=VVAR_OFFSET, band_bits=BAND_BITS)
+    bench = TESTBENCH.format(band_bits=BAND_BITS)
+
     text = "\n".join([
         "VCO noise estimate",
         f".include {header}",

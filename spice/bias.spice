@@ -58,30 +58,29 @@ xpcp icp gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 
 * 10 uA into the OTA diode, width set in simulation (4.8 um gave 11.2 uA)
 xpota iota gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
-* vvar divider
-* switch, 0.3 kOhm against 22 kOhm
-xpvar var_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 11/18 of vdd from equal 1.2 kOhm units, 1.1 V at 1.8 V, 80 uA
-* The varactor C-V slope is centred on Vctrl = 0.8 V with its gates 0.3 V above that.
-* The varactor gates hang 8 pF on vvar, so the units are kept small for a 40 ns time
-* constant. With 41 kOhm units vvar took 1.4 us to settle and the VCO drifted by 7 MHz/us.
-xrtop0 var_top var_1 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrtop1 var_1 var_2 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrtop2 var_2 var_3 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrtop3 var_3 var_4 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrtop4 var_4 var_5 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrtop5 var_5 var_6 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrtop6 var_6 vvar vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow0 vvar var_low1 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow1 var_low1 var_low2 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow2 var_low2 var_low3 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow3 var_low3 var_low4 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow4 var_low4 var_low5 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow5 var_low5 var_low6 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow6 var_low6 var_low7 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow7 var_low7 var_low8 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow8 var_low8 var_low9 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow9 var_low9 var_low10 vss sky130_fd_pr__res_high_po w=0.35 l=1
-xrlow10 var_low10 vss vss sky130_fd_pr__res_high_po w=0.35 l=1
+* vvar regulator
+* vvar is Vgs(xvref) times (R1 + R2) / R2, about 1.30 V at tt, and does not follow vdd. xvref runs
+* near the zero-temperature-coefficient density of the nfet, so vvar stays flat over
+* temperature and moves with the n-channel corner. xvfollow is a follower from xvhigh's gate,
+* which gives the varactor gates a low impedance at once, and the loop through xvref trims
+* its offset.
+* 12.5 uA, 1:2 to the unit
+xvbias vhigh gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 12.5 uA/sq, near the nfet's zero-TC point, gm/ID 6
+xvref vhigh vfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 125 uA, 5:1, carries the 51 uA of the lower varactor dividers in the VCO and the divider
+xvsource vvar gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* 60 uA in the loop at tt, gm/ID 12, about 1.5 kOhm at vvar
+xvfollow vss vhigh vvar vvar sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 27 and 70 kOhm, 13 uA
+xvr1 vvar vfb vss sky130_fd_pr__res_high_po w=0.35 l=24.5
+xvr2 vfb vss vss sky130_fd_pr__res_high_po w=0.35 l=63
+* dominant pole of the loop, about 80 kHz
+xvcomp vhigh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 2 pF takes the varactor gates' charge at once. A larger one slowed vvar after enable past
+* the start-up wait at ss, because xvsource must charge it.
+xvdecap vvar vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* holds vvar low while disabled
+xvoff vhigh en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias
