@@ -341,12 +341,15 @@ def start_state(data, vdd):
             float(fdiv_edges[0] - edge))
 
 
-def open_vlock(corner, code, channel, estimate, state, kvco, stops=(300e-9, 450e-9)):
+def open_vlock(corner, code, channel, estimate, state, kvco, stops=(450e-9, 600e-9)):
     """Vlock from the whole netlist held open at the estimate, read once its drift settles.
 
     The pump is off and both filter nodes are held through 1 kOhm. The frequency of each
     reference period is taken back from the end of the run, and only periods after the last
     one that moved by 20 kHz or more count. A record that still drifts is run again longer.
+    The whole netlist runs about 5 MHz below the oscillator alone at tt, and its frequency
+    falls for about 150 ns after the start and then rises by about 0.3 MHz with a 100 ns time
+    constant, so the first reading comes at 450 ns.
     """
     for stop in stops:
         data = simulate(corner, "vlock", code=code, stop=stop, vctrl=estimate, vz=estimate,
