@@ -18,8 +18,15 @@ The pump is untrimmed and the band code is the only calibration.
 Every analog block is a hand-written SPICE subcircuit under `spice/`, sized from the gm/ID
 tables that `gmid/sweep.py` makes. The logic is SystemVerilog, built by Verilator into a
 library that ngspice runs through d_cosim, and it reaches the analog blocks only through
-transistor-level sky130_fd_sc_hd buffers. Nothing is drawn yet, so every figure below is
-from the schematics.
+transistor-level sky130_fd_sc_hd buffers.
+
+The charge pump core and its dummy-node OTA are drawn by `layout/cp_core.py` and
+`layout/ota.py` (klayout.db), with every mirror and pair common-centroid between dummies.
+Both are clean in DRC and LVS through `signoff/cp_core.toml` and `signoff/ota.toml`, and the
+loop's benches simulate their Magic extraction (capacitance only) with parallel fingers merged
+by `layout/merge.py`. Every other block is simulated from its schematic.
+
+![cp_core](doc/plots/cp_core_layout.png) ![ota](doc/plots/ota_layout.png)
 
 ## Results
 
@@ -89,30 +96,28 @@ largest `minutes` setting, the order that signoff appeared to follow.
 ## Running it
 
 The project needs the tools of this machine image: ngspice 45 with d_cosim and `vlnggen`,
-Verilator, Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, and the sign-off command
-`signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`, which CI prints.
+Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module, the sky130A PDK under
+`$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which CI prints.
 
-On a fresh machine:
-
-```
-apt-get install -y make g++ rsync
-python3 -m pip install pytest numpy matplotlib
-```
-
-Then `make sim` runs the whole loop on transistors at typical, locking at 2444 MHz from a
-60 mV start, and plots frequency against time into `doc/plots/settle_tt.png`. `make test` runs
-the tests exactly as CI does: pytest, then `signoff run` on every configuration in `signoff/`.
-`make bench-NAME CORNER=ss_hot` runs one bench at one corner.
+A new user types two commands. `make sim` installs the Python packages that the project
+imports, builds the tables, the logic and the drawn core, and runs the whole loop on
+transistors at typical, locking at 2444 MHz from a 60 mV start. It lists each ngspice run with
+its simulated and CPU time as it ends, and plots frequency against time into
+`doc/plots/settle_tt.png`. `make test` runs the tests exactly as CI does: pytest, then
+`signoff run` on every configuration in `signoff/`. `make bench-NAME CORNER=ss_hot` runs one
+bench at one corner.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `spice/` | one block a file, and the top level `chortune.spice` |
+| `layout/` | the drawing scripts of cp_core and ota, and the finger merge of their extraction |
 | `rtl/` | counters, band search and the d_cosim top `chortune_logic` |
 | `benches/` | one deck or command a bench, and the measurement code they share |
 | `gmid/` | the gm/ID sweep and the tables it writes |
 | `signoff/` | the configuration, the copy of the locked limits, and `pending` |
-| `tests/` | pytest of the measurement code, `cases/`, `faults/` |
+| `tests/` | pytest of the measurement code and the search walk, `cases/`, `faults/` |
 | `doc/` | design review, failure notes, plots |
