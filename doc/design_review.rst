@@ -137,7 +137,9 @@ of the changed plan, by arithmetic only.
        to 45 degrees.
      - blocker
      - Two staggered varactor pairs on vvar and 0.6 vvar, vvar from an nfet Vgs that does not
-       follow vdd, loop gain recentred.
+       follow vdd, Rz 19 kOhm and Cp 0.2 pF for the new Kvco. vvar follows only about a third
+       of the varactor's shift, so the lowest and highest bands still leave the Kvco budget at
+       ss and ff_hot.
      - loop bench prints every band's Kvco span and the phase margin at every corner
    * - R3.3
      - Kvco was taken from 30 ns runs while the gate bias still settled.
@@ -165,7 +167,8 @@ of the changed plan, by arithmetic only.
    * - R3.7
      - ivco moved by -21% at ss_hot, and S was 16.6 to 24.3 MHz against 20 to 24 MHz.
      - minor
-     - Tail reference and bank resized with the bias.
+     - Bank capacitors trimmed so that S sits inside the budget at the high-capacitance
+       corner. The tail reference is unchanged and stays open, as does S at tt and ff_hot.
      - vco and bands benches at every corner
    * - R3.8
      - A budget of 250 CPU-minutes would need a 16 ps step and about 5000 ppm of frequency
