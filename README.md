@@ -30,68 +30,91 @@ by `layout/merge.py`. Every other block is simulated from its schematic.
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from the CI run of 2026-12-19 on a clean clone (`bash .ci/run`, 110 minutes on 8 cores). The table is written by `doc/results_table.py` from that run's `report.json`; the figure is signoff's worst value with its corner. Everything is on the schematics. That run ended SIGNOFF FAIL only because six rows of `signoff/pending` had nothing failing under them (power, settle_start_phase, last_step_code, last_step_time, search_count, reference_spur); those rows are removed, and every other failing row is in `signoff/pending`. The whole-loop plot below is `benches/plot_settle.py` on the tt settle record of the same run.
+Every row of the locked limits and the project's own rows, from the CI run of 2026-12-20 on a
+clean clone (`bash .ci/run`, 83 minutes on 8 cores). The table is written by
+`doc/results_table.py` from that run's `report.json`. The figure is signoff's worst value with
+its corner, and where one corner gave no value the other corners' figures are added from the
+same run's logs. cp_core and ota are their extracted netlists in every bench. Everything else
+is schematic. That run ended SIGNOFF FAIL only because settle_start_phase, met in the run
+before, was missed and not yet in `signoff/pending`. It is listed now, and every other failing
+row was already listed. The separate configurations gave SIGNOFF PASS for ota and, after the
+layout fault's build was cut to the GDS alone, for cp_core (run again on its own). The plot
+below is `benches/plot_settle.py` on the tt settle record of the same run.
 
 ![Settling at 2444 MHz, tt](doc/plots/settle_tt.png)
 
 | Row | Figure | Limit | CI result | Status |
 |---|---|---|---|---|
+| settling | `settle.settle_us` | <= 1.5 us | 1.948 us at tt, 1.907 at ss_cold, 1.716 at ss_hot; no value at ff_hot, still outside 100 kHz at 2 us | missed (pending) |
+| locked_error | `settle.error_khz` | <= 100 kHz | 1.2 kHz at tt, 5.2 at ss_cold, 30.5 at ss_hot; no value at ff_hot | missed at ff_hot (pending) |
+| power | `settle.power_mw` | <= 24 mW | 13.495 mW (at most 24) at tt | met |
+| model_agreement | `settle.model_error_pct` | <= 15 % | no value, the model is not built | missed (pending) |
+| channels_locked | `lock.error_khz` | <= 100 kHz | 5.5 kHz at 2470 MHz (settled in 1.843 us); no value at 2418 MHz, still outside 100 kHz at 2 us | missed at 2418 MHz (pending) |
+| last_step_code | `search.code_error` | <= 1 codes | 1 codes (at most 1) at tt; 4 values from 0 to 1 | met |
+| last_step_time | `search.step_us` | <= 0.8 us | 0.730706 us (at most 0.8) at ff_hot; 4 values from 0.73064 to 0.73071 | met |
 | search_time | `model.search_us` | <= 3.5 us | there is no [[bench]] named model yet | missed (pending) |
 | lock_time | `model.lock_us` | <= 10 us | there is no [[bench]] named model yet | missed (pending) |
 | reference_spur | `model.spur_dbc` | <= -55 dBc (stretch) | not measured, the model is not built | pending |
-| last_step_code | `search.code_error` | <= 1 codes | 1 codes (at most 1) at tt; 4 values from 1 to 1 | met |
-| last_step_time | `search.step_us` | <= 0.8 us | 0.730707 us (at most 0.8) at ff_hot; 4 values from 0.73064 to 0.73071 | met |
-| settling | `settle.settle_us` | <= 1.5 us | 1.76962 us (at most 1.5) at ss_cold; 4 values from 1.5431 to 1.7696, 4 outside | missed (pending) |
-| locked_error | `settle.error_khz` | <= 100 kHz | 107.551 kHz (at most 100) at ss_cold; 4 values from 51.474 to 107.55, 1 outside | missed (pending) |
-| channels_locked | `lock.error_khz` | <= 100 kHz | 135.892 kHz (at most 100) at tt channel=2418; 2 values from 15.255 to 135.89, 1 outside | missed (pending) |
-| band_coverage | `bands.channel_margin_mhz` | >= 0 MHz | 33.1 MHz (at least 0) at ss_cold; 4 values from 33.1 to 49.2 | met |
-| band_overlap | `bands.overlap_pct` | >= 30 % | 252.7 % (at least 30) at ss_cold; 4 values from 252.7 to 432.7 | met |
-| pump_mismatch | `cp.mismatch_pct` | <= 5 % | 3.668916 % (at most 5) at ss_cold, 3sigma of 30 samples; 8 values from -0.93352 to 3.6689 | met |
-| phase_margin | `loop.pm_deg` | >= 55 deg | 34.9442 deg (at least 55) at ff_hot; 4 values from 34.944 to 62.029, 3 outside | missed (pending) |
-| power | `settle.power_mw` | <= 24 mW | 13.353 mW (at most 24) at tt | met |
-| vco_phase_noise | `vco_noise.pn_1mhz_dbc` | <= -110 dBc/Hz (stretch) | -117.3 dBc/Hz at tt; 4 values from -119.4 to -117.3 (Leeson estimate from .noise) | met (stretch) |
-| model_agreement | `settle.model_error_pct` | <= 15 % | 1 of 1 runs gave no value: at tt, no line 'model_error_pct = number' was printed (only: band_code, vlock_v, kvco_mhz_v, start_vctrl_mv, start_vz_mv, start_phase_ps, lock_phase_ps, start_offset_ps and 7 more); see build/signoff/chortune/spec/settle/tt/command.log | missed (pending) |
-| ota_stability | `ota.pm_deg` | >= 60 deg | 75.6939 deg (at least 60) at ff_hot; 4 values from 75.694 to 88.22 | met |
-| startup | `startup.ready_us` | <= 0.3 us | 0.24014 us (at most 0.3) at tt; 4 values from 0.17725 to 0.24014 | met |
+| band_coverage | `bands.channel_margin_mhz` | >= 0 MHz | 35.9 MHz (at least 0) at ss_cold; 4 values from 35.9 to 55.6 | met |
+| band_overlap | `bands.overlap_pct` | >= 30 % | 287.9 % (at least 30) at ss_cold; 4 values from 287.9 to 639.8 | met |
+| pump_mismatch | `cp.mismatch_pct` | <= 5 % | 2.945184 % (at most 5) at ff_hot, 3sigma of 30 samples; 8 values from -0.3384 to 2.9452 | met |
+| phase_margin | `loop.pm_deg` | >= 55 deg | 59.3573 deg (at least 55) at ff_hot; 4 values from 59.357 to 66.513 | met |
+| vco_phase_noise | `vco_noise.pn_1mhz_dbc` | <= -110 dBc/Hz (stretch) | -116.9 dBc/Hz at ss_hot; 4 values from -117.6 to -116.9 (Leeson estimate from .noise) | met (stretch) |
+| ota_stability | `ota.pm_deg` | >= 60 deg | 68.5316 deg (at least 60) at ff_hot; 4 values from 68.532 to 84.915 | met |
+| startup | `startup.ready_us` | <= 0.3 us | 0.270154 us (at most 0.3) at ss_hot; 4 values from 0.1754 to 0.27015 | met |
 | logic_bench | `logic.failures` | <= 0 | 0 (at most 0) at tt | met |
 | logic_reset | `reset.unknown_outputs` | <= 0 | there is no [[bench]] named reset yet | missed (pending) |
 | flow_violations | `flow.violations` | <= 0 | there is no [[bench]] named flow yet | missed (pending) |
 | flow_setup | `flow.setup_slack_ns` | >= 0 ns | there is no [[bench]] named flow yet | missed (pending) |
 | flow_hold | `flow.hold_slack_ns` | >= 0 ns | there is no [[bench]] named flow yet | missed (pending) |
 | pfd_overlap | `pfd.overlap_ns` | >= 0.2 ns | 0.284718 ns (at least 0.2) at ff_hot; 4 values from 0.28472 to 0.62593 | met |
-| vco_device_voltage | `vco.max_terminal_v` | <= 1.98 V | 1.7897 V (at most 1.98) at ss_cold; 4 values from 1.7123 to 1.7897 | met |
+| vco_device_voltage | `vco.max_terminal_v` | <= 1.98 V | 1.85074 V (at most 1.98) at ss_cold; 4 values from 1.6706 to 1.8507 | met |
 | prescaler_divide_by_8 | `prescaler.ratio8` | >= 7.99 <= 8.01 | 8 (at least 7.99, at most 8.01) at tt; 4 values from 8 to 8 | met |
 | prescaler_divide_by_9 | `prescaler.ratio9` | >= 8.99 <= 9.01 | 9 (at least 8.99, at most 9.01) at tt; 4 values from 9 to 9 | met |
 | divclk_edges | `prescaler.rise_ps` | <= 100 ps | 73.9 ps (at most 100) at ss_cold; 4 values from 49.5 to 73.9 | met |
-| hold_time_constant | `hold.tau_ns` | <= 45 ns | 38.0752 ns (at most 45) at ss_hot; 4 values from 22.305 to 38.075 | met |
+| hold_time_constant | `hold.tau_ns` | <= 45 ns | 38.8129 ns (at most 45) at ss_hot; 4 values from 22.878 to 38.813 | met |
 | hold_leakage | `hold.leak_na` | <= 1 nA | 0.0925235 nA (at most 1) at ss_hot; 4 values from 0.001243 to 0.092523 | met |
-| bias_current | `bias.current_ua` | <= 400 uA | 290.722 uA (at most 400) at ff_hot; 4 values from 216.38 to 290.72 | met |
-| settle_start_phase | `settle.start_offset_ps` | >= -50 ps <= 50 ps | -48 ps (at least -50, at most 50) at ss_cold; 4 values from -48 to 8.927 | met |
-| search_count | `search.count_error` | <= 1 counts | 0.533154 counts (at most 1) at tt; 4 values from 0.059877 to 0.53315 | met |
+| bias_current | `bias.current_ua` | <= 400 uA | 361.223 uA (at most 400) at ff_hot; 4 values from 277.19 to 361.22 | met |
+| settle_start_phase | `settle.start_offset_ps` | >= -50 ps <= 50 ps | 214 ps at tt, 336 at ss_cold, -964 at ss_hot; no value at ff_hot | missed (pending since this run) |
+| search_count | `search.count_error` | <= 1 counts | 0.624499 counts (at most 1) at ss_hot; 4 values from 0.05092 to 0.6245 | met |
+
+At tt the loop is within 150 kHz of the channel 0.4 us after release, and the settling figure
+is set by single reference periods 100 to 180 kHz off, every three to eight periods, up to the
+end of the record (`signoff/pending` gives the analysis).
+
+## Time step
+
+Whole-loop runs use an 8 ps step limit. The comparison with a 4 ps run of the whole settle
+bench at tt on this circuit was started and stopped before it finished, so no record stands
+here yet. The analysis of the settling misses points at the step itself, because one step of
+pump pulse width moves the control node by about 0.75 mV.
 
 ## CPU time
 
-Wall time of one bench run at one corner, from the `run_min` figures of the CI run below
-where a bench prints one, otherwise from single runs at tt while the benches were brought up.
-In CI all eight cores were busy, which makes the long runs about twice as slow as alone.
+Minutes of each bench in the CI run above, added over its runs, from the run folders' file
+times. Every run is one ngspice thread, so on the loaded machine its wall time is close to its
+CPU time.
 
-| Bench | Minutes | What dominates |
-|---|---|---|
-| settle | 74 to 75 (CI) | 2 us of the whole loop at a 4 ps step after a 200 ns held start, and about 12 shorter runs for the band, Vlock, the locked offset and the start phase |
-| lock | 69 to 74 (CI), one run a channel | as settle, at 2418 and 2470 MHz |
-| search | 31 to 33 (CI) | 3.45 us of the whole loop at an 8 ps step, after a 250 ns run of each band |
-| loop | 6 | 96 oscillator runs for Kvco, pump DC and filter AC |
-| bands | 5 | 16 codes of 270 ns each in one ngspice session |
-| cp | 5 | 30 mismatch samples of 10 s |
-| startup | 2 | 800 ns of the oscillator, bias and hold from enable |
-| prescaler | 2 | 16 short runs for the ratios and the mc window |
-| others | under 0.5 | pfd, ota, hold, bias, vco, vco_noise, logic |
+| Bench | Runs | Minutes | What dominates |
+|---|---|---|---|
+| settle | 4 | 189 | 2.1 us of the whole loop at an 8 ps step (29 CPU-minutes), and 15 to 22 CPU-minutes of preparation: a 450 or 600 ns open Vlock run, a 240 ns offset run, two alignment runs and about ten oscillator runs |
+| search | 4 | 116 | 3.29 us of the search at an 8 ps step without the PFD, pump and OTA, 27 CPU-minutes a run |
+| lock | 2 | 90 | as settle, at 2418 and 2470 MHz |
+| bands | 4 | 49 | 16 codes in one ngspice session |
+| loop | 4 | 42 | 16 settled oscillator runs for Kvco, pump DC and filter AC |
+| cp | 120 | 37 | 30 mismatch samples at each corner on the extracted pump |
+| prescaler | 4 | 10 | ratios and the mc window |
+| startup | 4 | 5 | 800 ns of the oscillator, bias and hold from enable |
+| pfd, ota, vco, vco_noise, hold, bias, logic | 25 | 4 | |
+| all runs | 171 | 542 | |
 
-CI runs the corners and samples of every bench in parallel on the 8 cores. The whole CI run
-took 110 minutes of wall time, far over the 30 minute aim and inside the 120 minute limit.
-In that run signoff started the settle and search runs first and the two lock runs only
-when two searches had finished, so the lock runs set the end. The lock bench now has the
-largest `minutes` setting, the order that signoff appeared to follow.
+The planted faults took another 9 minutes of wall time on 8 cores (the pump mirror slip reruns
+the 120 cp runs), and the cp_core and ota configurations under a minute each. The whole CI run
+took 83 minutes on `nproc` = 8: the first eight runs were the four settle runs, the two lock
+runs and the search at tt and ss_cold, the other two searches started after 27 minutes, and the
+short benches only after 45 minutes, when the settle and lock runs ended. That is far over the
+30 minute aim and the 75 minute, 400 CPU-minute budget, and a 2-core machine (about 290
+minutes) would not finish within the 120 minute limit.
 
 ## Running it
 
