@@ -80,14 +80,18 @@ below is `benches/plot_settle.py` on the tt settle record of the same run.
 
 At tt the loop is within 150 kHz of the channel 0.4 us after release, and the settling figure
 is set by single reference periods 100 to 180 kHz off, every three to eight periods, up to the
-end of the record (`signoff/pending` gives the analysis).
+end of the record. In that record the fdiv edge, measured against the VCO's own cycles, jumps
+by one 8 ps time step from period to period, because the logic's output leaves d_cosim on an
+analog time point, and one step of pump pulse moves the control node by about 0.75 mV, or
+140 kHz. A transistor-level retiming flop on fdiv, clocked by divclk, would take that
+quantisation out of the loop.
 
 ## Time step
 
 Whole-loop runs use an 8 ps step limit. The comparison with a 4 ps run of the whole settle
 bench at tt on this circuit was started and stopped before it finished, so no record stands
-here yet. The analysis of the settling misses points at the step itself, because one step of
-pump pulse width moves the control node by about 0.75 mV.
+here yet. The settling misses at this step come from the fdiv edge's quantisation to the time
+step (see Results).
 
 ## CPU time
 
