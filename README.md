@@ -84,13 +84,13 @@ end of the record. In that record the fdiv edge, measured against the VCO's own 
 by one 8 ps time step from period to period, because the logic's output leaves d_cosim on an
 analog time point, and one step of pump pulse moves the control node by about 0.75 mV, or
 140 kHz. A transistor-level retiming flop on fdiv, clocked by divclk, would take that
-quantisation out of the loop.
+quantization out of the loop.
 
 ## Time step
 
 Whole-loop runs use an 8 ps step limit. The comparison with a 4 ps run of the whole settle
 bench at tt on this circuit was started and stopped before it finished, so no record stands
-here yet. The settling misses at this step come from the fdiv edge's quantisation to the time
+here yet. The settling misses at this step come from the fdiv edge's quantization to the time
 step (see Results).
 
 ## CPU time
