@@ -35,10 +35,11 @@ clean clone (`bash .ci/run`, 83 minutes on 8 cores). The table is written by
 `doc/results_table.py` from that run's `report.json`. The figure is signoff's worst value with
 its corner, and where one corner gave no value the other corners' figures are added from the
 same run's logs. cp_core and ota are their extracted netlists in every bench. Everything else
-is schematic. That run ended SIGNOFF FAIL only because settle_start_phase, met in the run
+is schematic. For chortune that run ended SIGNOFF FAIL only because settle_start_phase, met in the run
 before, was missed and not yet in `signoff/pending`. It is listed now, and every other failing
-row was already listed. The separate configurations gave SIGNOFF PASS for ota and, after the
-layout fault's build was cut to the GDS alone, for cp_core (run again on its own). The plot
+row was already listed. In the same run cp_core ended SIGNOFF FAIL because its layout fault's
+build also extracted the faulted layout, which the extraction refuses. With that build cut to
+the GDS alone, cp_core gave SIGNOFF PASS when run again on its own. ota gave SIGNOFF PASS. The plot
 below is `benches/plot_settle.py` on the tt settle record of the same run.
 
 ![Settling at 2444 MHz, tt](doc/plots/settle_tt.png)
