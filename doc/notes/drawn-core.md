@@ -41,3 +41,14 @@ Both configurations end with SIGNOFF PASS. The planted layout fault `tests/fault
 | ota.pm_deg, deg | 75.9 | 83.9 | 74.8 | 68.9 |
 
 With the pump mirror slip (`tests/faults/pump_mirror_slip.patch`) applied to a copy and rebuilt by `make layout`, the cp bench gave 11.7% at tt (4 samples), against the 5% limit.
+
+## Merged fingers in the loop
+
+The extraction holds every two-finger unit and every dummy as a transistor of its own: 130 in
+cp_core and 238 in the OTA, against 14 and 25 in the schematics. In the whole loop that
+doubled the cost of a time step (2.5 against 1.1 CPU-s a simulated ns at 8 ps). `make layout`
+therefore also runs `signoff extract` and `layout/merge.py`, which adds up the fingers that
+share their nets, model and length, drops devices whose four terminals sit on one net, and
+keeps every wiring capacitor. `signoff/chortune.toml` names the result as each cell's
+`extracted` netlist, which signoff matches against the schematic before it is simulated. The
+cp bench gave 2.67% at tt with 30 samples on the merged netlist, against 2.66% on Magic's.
