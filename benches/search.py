@@ -3,7 +3,6 @@
 import json
 import os
 import resource
-import subprocess
 import sys
 import time
 
@@ -12,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
-from loop_run import TREF, Corner, logic_lines, one_thread, steady_state  # noqa: E402
+from loop_run import TREF, Corner, logic_lines, ngspice, steady_state  # noqa: E402
 
 CHANNEL = 2444e6
 CODES = 16
@@ -115,6 +114,10 @@ wrdata {out} {saved}
 """
 
 
+def search_stop():
+    return REF_START + (SEARCH_CYCLES + 1.5) * TREF
+
+
 def deck(corner, out):
     vdd = corner.vdd
     return DECK.format(
@@ -123,7 +126,7 @@ def deck(corner, out):
         release=REF_START - 1e-9, enabled=REF_START - 0.9e-9,
         logic="\n".join(logic_lines(vdd, CHANNEL, 0, force=False)),
         tank_p=vdd + 0.03, tank_n=vdd - 0.03, saved=" ".join(SAVED),
-        stop=REF_START + (SEARCH_CYCLES + 1.5) * TREF, max_step=MAX_STEP, out=out)
+        stop=search_stop(), max_step=MAX_STEP, out=out)
 
 
 def run_search(corner):
@@ -132,10 +135,7 @@ def run_search(corner):
     path.write_text(deck(corner, out))
     if out.exists():
         out.unlink()
-    one_thread(corner.folder)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
-                         capture_output=True, text=True)
-    (corner.folder / "search.log").write_text(run.stdout + run.stderr)
+    run = ngspice(corner.folder, "search", search_stop())
     if run.returncode != 0 or not out.exists():
         raise SystemExit("ngspice failed in the search: see search.log")
     return measure.read_wrdata(out, ["time"] + SAVED)
