@@ -5,6 +5,7 @@ module logic_tb;
 
   localparam real TREF = 1.0e6 / 26.0;    // ps
   localparam real DELAY = 1500.0;         // logic clock-to-output, slow corner
+  localparam real TDIV = 8.0e6 / (94.0 * 26.0);  // ps, divclk period at 2444 MHz
 
   logic       ref_clk = 1'b0, divclk = 1'b0, en = 1'b0, force_band = 1'b0;
   logic [1:0] chan = 2'd1;
@@ -125,14 +126,15 @@ module logic_tb;
     check(!hold && pump_en, "hold or pump_en wrong after the search");
   endtask
 
-  // First fdiv edge after release, one reference period after the release edge
+  // First fdiv edge after release, one reference period after the release edge less the
+  // divclk period that the retiming flop after the logic adds
   task automatic check_release();
     realtime released, first;
     @(posedge dut.pump_en);
     released = $realtime;
     @(posedge dut.fdiv);
     first = $realtime;
-    check(first - released > TREF - DELAY - 3500.0 && first - released < TREF - DELAY + 3500.0,
+    check(first - released > TREF - TDIV - 3500.0 && first - released < TREF - TDIV + 3500.0,
           $sformatf("first fdiv %0.0f ps after release", first - released));
   endtask
 

@@ -25,10 +25,9 @@ MAX_STEP = "8p"
 # Logic clock-to-output delay at the slow corner, until the flow reports it
 LOGIC_DELAY = "1.5n"
 
-# The first reference edge, which releases the loop, comes this long after t = 0. The slow
-# oscillator nodes start at their running state, but the varactor gates shift again while
-# the tank's amplitude builds up, and the frequency settles with about 40 ns. At 80 ns it is
-# within about 1 MHz, which costs the start under 20 ps of phase.
+# The first reference edge, which releases the loop, comes this long after t = 0. The
+# oscillator starts from its running state and is within 0.03 MHz of its settled frequency
+# by 80 ns at tt.
 PRE = 80e-9
 
 # Vlock is read only once the held frequency moves by less than this from one reference
@@ -208,6 +207,8 @@ STEADY_DECK = """* oscillator running state
 vsup vdd 0 {vdd}
 vhold hold 0 {vctrl}
 rhold hold vctrl 1k
+* the filter's own Cp, and the idle pump and OTA (160 fF, as in the search bench)
+cload vctrl 0 360f
 {bands}
 .ic v(tank_p)={tank_p} v(tank_n)={tank_n} v(vctrl)={vctrl}
 .control
@@ -220,23 +221,19 @@ wrdata {out} all
 """
 
 
-def steady_state(corner, code, vctrl, stop=250e-9, max_step=None, with_frequency=False):
-    """Mean voltages of the oscillator's inner nodes once its bias networks have settled.
-
-    The varactor gates settle with about 30 ns after the tank starts, and the off bank
-    switch drains with about 100 ns. The loop runs start them here. The prescaler is its input capacitance, and the control node
-    is held through 1 kOhm.
-    """
+def oscillator_run(corner, name, code, vctrl, stop, start, state=None, max_step=None):
+    """The oscillator alone from a kick of the tank: every node from 'start' to 'stop'."""
     vdd = corner.vdd
-    name = f"steady_{code}_{vctrl:.4f}"
     out = corner.folder / f"{name}.dat"
     bands = "\n".join(f"vband{bit} band{bit} 0 {vdd * value:g}"
                       for bit, value in zip((3, 2, 1, 0), bits(code)))
     text = STEADY_DECK.format(header=corner.header, netlist=corner.netlist, vdd=vdd,
                               oscillator=oscillator(),
                               bands=bands, tank_p=vdd + 0.03, tank_n=vdd - 0.03, vctrl=vctrl,
-                              stop=stop, start=stop - 30e-9, max_step=max_step or corner.max_step,
-                              out=out)
+                              stop=stop, start=start, max_step=max_step or corner.max_step, out=out)
+    if state:
+        text = text.replace(".control", "\n".join(
+            f".ic v({node})={value:.6f}" for node, value in sorted(state.items())) + "\n.control")
     (corner.folder / f"{name}.sp").write_text(text)
     run = ngspice(corner.folder, name, stop)
     if run.returncode != 0 or not out.exists():
@@ -244,19 +241,54 @@ def steady_state(corner, code, vctrl, stop=250e-9, max_step=None, with_frequency
     with open(out) as handle:
         names = handle.readline().split()
         values = np.loadtxt(handle, ndmin=2)
-    state = {}
-    for index, column in enumerate(names):
-        if (column.startswith(("xvco.", "xvcobuf.", "xbias.")) or column in ("vvar", "ivco", "ibuf")) \
-                and "#" not in column:
-            state[column] = float(np.mean(values[:, index]))
+    return names, values
+
+
+def oscillator_nodes(names):
+    return [column for column in names
+            if (column.startswith(("xvco.", "xvcobuf.", "xbias.")) or column in ("vvar", "ivco", "ibuf"))
+            and "#" not in column]
+
+
+def steady_state(corner, code, vctrl, stop=250e-9, max_step=None, with_frequency=False):
+    """Mean voltages of the oscillator's inner nodes once its bias networks have settled.
+
+    The varactor gates settle with about 30 ns after the tank starts, and the off bank
+    switch drains with about 100 ns. The prescaler is its input capacitance, the top level's
+    wire loads are in place, and the control node is held through 1 kOhm with the filter's
+    and pump's capacitance on it.
+    """
+    names, values = oscillator_run(corner, f"steady_{code}_{vctrl:.4f}", code, vctrl, stop,
+                                   stop - 30e-9, max_step=max_step)
+    state = {node: float(np.mean(values[:, names.index(node)])) for node in oscillator_nodes(names)}
     if not state:
-        raise SystemExit(f"{name}: no oscillator node in the record")
+        raise SystemExit(f"steady_{code}_{vctrl:.4f}: no oscillator node in the record")
     if not with_frequency:
         return state
     time_axis = values[:, names.index("time")]
     tank = values[:, names.index("tank_p")] - values[:, names.index("tank_n")]
     cycles = measure.crossings(time_axis, tank, 0.0, "rise")
     return state, measure.mean_frequency(cycles, cycles[0], cycles[-1])
+
+
+def running_start(corner, code, vctrl, state, shots=2, length=20e-9):
+    """Start voltages that put the oscillator's nodes at their settled means once it swings.
+
+    The varactor gates and the off bank switch drains carry the tank's swing on nonlinear
+    capacitance, so a start from their means moves them by up to 80 mV as the tank swings,
+    and the frequency then starts 6 MHz high and settles over 150 ns (tt). Each shot restarts
+    the oscillator alone with the loop runs' kick and moves every node's start by what its mean
+    over the first 2 to 12 ns missed.
+    """
+    start = dict(state)
+    for shot in range(shots):
+        names, values = oscillator_run(corner, f"shot_{code}_{vctrl:.4f}_{shot}", code, vctrl,
+                                       length, 0.0, start)
+        time_axis = values[:, names.index("time")]
+        early = (time_axis > 2e-9) & (time_axis < 12e-9)
+        for node in start:
+            start[node] += state[node] - float(np.mean(values[early, names.index(node)]))
+    return start
 
 
 def vco_cycles(data):
@@ -341,15 +373,15 @@ def start_state(data, vdd):
             float(fdiv_edges[0] - edge))
 
 
-def open_vlock(corner, code, channel, estimate, state, kvco, stops=(450e-9, 600e-9)):
+def open_vlock(corner, code, channel, estimate, state, kvco, stops=(300e-9, 500e-9)):
     """Vlock from the whole netlist held open at the estimate, read once its drift settles.
 
     The pump is off and both filter nodes are held through 1 kOhm. The frequency of each
     reference period is taken back from the end of the run, and only periods after the last
     one that moved by 20 kHz or more count. A record that still drifts is run again longer.
-    The whole netlist runs about 5 MHz below the oscillator alone at tt, and its frequency
-    falls for about 150 ns after the start and then rises by about 0.3 MHz with a 100 ns time
-    constant, so the first reading comes at 450 ns.
+    The oscillator runs carry the top level's wire loads and the run starts from the
+    oscillator's running state, so at tt the whole netlist starts 0.55 MHz off where it settles,
+    within 0.03 MHz after 120 ns, and settles within 25 kHz of the oscillator alone.
     """
     for stop in stops:
         data = simulate(corner, "vlock", code=code, stop=stop, vctrl=estimate, vz=estimate,
@@ -366,21 +398,21 @@ def open_vlock(corner, code, channel, estimate, state, kvco, stops=(450e-9, 600e
     raise SystemExit(f"held oscillator still drifting after {stops[-1] * 1e9:.0f} ns")
 
 
-def held_loop(corner, code, channel, vlock, state, delay, icp, periods=3):
-    """Locked offset from the whole netlist with the pump running into the held filter nodes.
+def held_loop(corner, code, channel, vlock, state, delay, name, periods=2):
+    """Pump charge and phase offset from the whole netlist with the pump running into the
+    held filter nodes.
 
     At Vlock the VCO stays on the channel, so the phase stays near where the release put it
-    and the bench sources take the pump's charge, which is Q0 + Icp * offset a period. The
-    locked offset is the measured one less Q / Icp.
+    and the bench sources take the pump's charge a period.
     """
     stop = PRE + delay + (periods + 1) * TREF + 2e-9
-    data = simulate(corner, "offset", code=code, stop=stop, vctrl=vlock, vz=vlock,
+    data = simulate(corner, name, code=code, stop=stop, vctrl=vlock, vz=vlock,
                     mode="closed", channel=channel, delay=delay, state=state, release=None,
                     extra=["i(vhold_c)", "i(vhold_z)"])
     ref_edges, fdiv_edges = first_edges(data, corner.vdd)
     edges = ref_edges[1:periods + 2]
     if edges.size < periods + 1:
-        raise measure.MeasureError("too few compared edges in the offset run")
+        raise measure.MeasureError(f"too few compared edges in {name}")
     _, freqs = measure.period_frequency(vco_cycles(data), edges)
 
     # charge and offset over the same whole periods, centred on the compared edges
@@ -392,9 +424,40 @@ def held_loop(corner, code, channel, vlock, state, delay, icp, periods=3):
     return {
         "error": float(np.mean(freqs) - channel),
         "charge": float(charge),
-        "aim": float(np.mean(offsets)) - charge / icp,
+        "offset": float(np.mean(offsets)),
         "phase": float(fdiv_edges[0] - edges[0]),
     }
+
+
+def locked_offset(corner, code, channel, vlock, state, icp, runs=4, close=10e-15, reach=0.3e-9):
+    """Phase offset at which the pump delivers no charge, from up to four held runs.
+
+    The first run's offset falls where the release puts it, often 1 ns or more from lock,
+    and the charge is far from Icp times the offset: at tt it rose by 180 uA a picosecond
+    from -660 to -40 ps and by about 380 uA from there to the locked phase. Every later run
+    starts at the secant estimate through the last two, or Icp's after the first, kept within
+    0.3 ns of zero, since an estimate far out can fall past the edge of the phases that the
+    release reaches. The runs stop once one is within 10 fC, and the aim is the last estimate.
+    """
+    delay = 0.5e-9
+    held = [held_loop(corner, code, channel, vlock, state, delay, "offset_0")]
+    held[0]["delay"] = delay
+    slope = icp
+    while True:
+        last = held[-1]
+        if len(held) > 1 and abs(last["offset"] - held[-2]["offset"]) > 20e-12:
+            secant = (last["charge"] - held[-2]["charge"]) / (last["offset"] - held[-2]["offset"])
+            slope = secant if 0.5 * icp < secant < 5 * icp else icp
+        aim = last["offset"] - last["charge"] / slope
+        if abs(last["charge"]) < close or len(held) == runs:
+            break
+        target = float(np.clip(aim, -reach, reach))
+        delay = (delay + last["offset"] - target) % TDIV
+        held.append(held_loop(corner, code, channel, vlock, state, delay, f"offset_{len(held)}"))
+        held[-1]["delay"] = delay
+    last.update(aim=aim, slope=slope, zero_charge=last["charge"] - slope * last["offset"],
+                first_charge=held[0]["charge"], first_offset=held[0]["offset"], runs=len(held))
+    return last
 
 
 def aligned_start(corner, code, channel, vlock, state, delay, target_phase, offset=0.0585,
@@ -412,7 +475,8 @@ def aligned_start(corner, code, channel, vlock, state, delay, target_phase, offs
         if not 0 <= delay <= 2 * TDIV:
             delay = delay % TDIV
         release = PRE + delay + TREF - 1e-9
-        data = simulate(corner, f"start_{attempt}", code=code, stop=release + 4e-9,
+        # the first fdiv edge falls up to 2 ns after the first compared reference edge
+        data = simulate(corner, f"start_{attempt}", code=code, stop=release + 5e-9,
                         vctrl=vctrl0, vz=vz0, mode="closed", channel=channel, delay=delay,
                         state=state, release=release)
         vctrl, vz, phase = start_state(data, corner.vdd)
@@ -437,6 +501,15 @@ def settle(corner, channel, length=2.0e-6):
             cache[key] = steady_state(corner, code, vctrl, with_frequency=True)
         return cache[key][1]
 
+    def running(code, vctrl):
+        frequency(code, vctrl)
+        key = (code, round(vctrl, 6))
+        if key not in starts:
+            starts[key] = running_start(corner, code, vctrl, cache[key][0])
+        return starts[key]
+
+    starts = {}
+
     # band and Vlock on the oscillator alone
     code = calibrated_band(corner, channel, frequency)
     estimate, kvco = oscillator_vlock(corner, code, channel, frequency)
@@ -444,14 +517,12 @@ def settle(corner, channel, length=2.0e-6):
 
     # Vlock from the whole netlist held open, then the locked offset with the pump running
     vlock, drift, held_ns = open_vlock(corner, code, channel, estimate,
-                                       cache[(code, round(estimate, 6))][0], kvco)
-    frequency(code, vlock)
-    delay = 0.5e-9
-    held = held_loop(corner, code, channel, vlock, cache[(code, round(vlock, 6))][0], delay, icp)
+                                       running(code, estimate), kvco)
+    held = locked_offset(corner, code, channel, vlock, running(code, vlock), icp)
+    delay = held["delay"]
 
     # start 60 mV off, its phase predicted from the held run and the faster first period
-    frequency(code, vlock + 0.0585)
-    state = cache[(code, round(vlock + 0.0585, 6))][0]
+    state = running(code, vlock + 0.0585)
     early = TREF * kvco * 0.0585 / channel
     delay += held["phase"] - early - held["aim"]
     delay, (vctrl0, vz0), alignments = aligned_start(corner, code, channel, vlock, state, delay,
@@ -496,6 +567,11 @@ def settle(corner, channel, length=2.0e-6):
         "start_offset_ps": 1e12 * (phase - float(np.mean(lock_phase))),
         "offset_aim_ps": 1e12 * held["aim"],
         "offset_charge_fc": 1e15 * held["charge"],
+        "offset_first_ps": 1e12 * held["first_offset"],
+        "offset_first_charge_fc": 1e15 * held["first_charge"],
+        "offset_slope_ua": 1e6 * held["slope"],
+        "offset_runs": held["runs"],
+        "loop_charge_fc": 1e15 * held["zero_charge"],
         "block_charge_fc": 1e15 * block_charge(corner, vlock),
         "icp_ua": 1e6 * icp,
         "alignment_runs": alignments,

@@ -16,4 +16,10 @@ riota iota vdd 50k
 cpre_p pre_p 0 {PRESCALER_LOAD}
 cpre_n pre_n 0 {PRESCALER_LOAD}
 clo_p lo_p 0 50f
-clo_n lo_n 0 50f"""
+clo_n lo_n 0 50f
+* wire loads of the top level
+cwtank_p tank_p 0 10f
+cwtank_n tank_n 0 10f
+cwpre_p pre_p 0 15f
+cwpre_n pre_n 0 15f
+cwvctrl vctrl 0 20f"""

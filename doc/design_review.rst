@@ -110,7 +110,8 @@ Review of the first circuit
 
 The first circuit was read block by block with its records at tt and measured in short runs of
 its own blocks. R3.1 to R3.7 come from that reading, and R3.8 to R3.11 from a second reading
-of the changed plan, by arithmetic only.
+of the changed plan, by arithmetic only. R3.12 to R3.15 come from the records of the corner
+runs that followed.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +197,35 @@ of the changed plan, by arithmetic only.
      - The aim comes from the held whole-netlist run with the pump running, and the block
        run's charge is printed beside it.
      - settle bench prints ``block_charge_fc`` and ``offset_charge_fc``
+   * - R3.12
+     - The model's settling from the nominal 60 mV start can differ from the transistors' by
+       up to 15% for the start's own tolerance (2 mV on Cz).
+     - major
+     - Open: the model is not built yet. It is to start from the transistors' printed start.
+     - settle bench, ``model_error_pct`` (not printed yet)
+   * - R3.13
+     - Settling was set by single periods 100 to 180 kHz off: the fdiv edge left d_cosim on an
+       analog time point and jumped by one 8 ps step against the VCO's cycles, 140 kHz of pump
+       charge. In silicon the logic's own clock-to-output delay would move the edge the same
+       way with corner and data.
+     - blocker
+     - A sky130_fd_sc_hd__dfxtp_1 in ``logicbuf`` retimes fdiv on the next divclk edge, and the
+       first period after release is four VCO cycles shorter to keep the first edge centred.
+     - settle bench at every corner; logic testbench checks the first fdiv edge one divclk
+       period early
+   * - R3.14
+     - The oscillator runs that give the loop its start lacked the top level's wire loads, so
+       the whole netlist ran 4 to 7 MHz below them, and the swinging varactor gates and bank
+       switch drains started at their means, which put the frequency 6.7 MHz high for 150 ns.
+     - major
+     - The oscillator runs carry the wire loads and the control node's load, and two 20 ns
+       restarts move each node's start by what its mean missed.
+     - settle bench prints ``vlock_correction_mv`` and ``held_drift_khz``
+   * - R3.15
+     - The held run's charge is not Icp times its phase offset away from lock (156 uA a
+       picosecond below -390 ps, 361 uA from -390 to +270 ps at tt), so one held run put the
+       aim 220 ps (tt) to 1 ns (ss_hot) from the locked phase.
+     - major
+     - Up to three held runs, each at the secant estimate of the last two, and the aim from
+       the secant through the last two.
+     - settle bench prints ``offset_runs``, ``offset_slope_ua`` and ``start_offset_ps``

@@ -5,8 +5,7 @@
 // divider is held at its preload and mc stays low, so the search counts at divide-by-8.
 module swallow_counter #(
   parameter int M       = 11,
-  parameter int PRELOAD = 2,
-  parameter int EXTRA   = 4
+  parameter int PRELOAD = 2
 ) (
   input  logic       divclk,
   input  logic       rst_n,
@@ -55,9 +54,9 @@ module swallow_counter #(
   end
 
   // Program and swallow counting
-  // The first period after release skips PRELOAD prescaler cycles and swallows EXTRA more,
-  // so it is N - 14 VCO cycles long. The synchroniser and the logic's output delay take up
-  // the rest on average, and the first fdiv edge meets the second reference edge.
+  // The first period after release skips PRELOAD prescaler cycles, so it is N - 18 VCO
+  // cycles long. The synchroniser and the retiming flop after the logic, one divclk period,
+  // take up the rest on average, and the first fdiv edge meets the second reference edge.
   // fdiv stays low until that edge.
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -74,7 +73,7 @@ module swallow_counter #(
       cycle   <= next;
       started <= started || next == 4'd0;
       fdiv    <= (started || next == 4'd0) && next < 4'(M / 2);
-      mc      <= next < (started || next == 4'd0 ? 4'(swallow) : 4'(swallow) + 4'(EXTRA));
+      mc      <= next < 4'(swallow);
     end
   end
 

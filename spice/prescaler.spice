@@ -20,11 +20,13 @@ xr2 vdd q_n vss sky130_fd_pr__res_high_po w=0.69 l={rl}
 .ends
 
 * CML latch clocked straight from CML levels
-.subckt prescaler_latch_direct d_p d_n ck_p ck_n q_p q_n nb vdd vss wd=2 wh=1.5 wc=2 mt=2 rl=8
+.subckt prescaler_latch_direct d_p d_n ck_p ck_n q_p q_n nb vdd vss wd=2 wh=3 wc=2 mt=2 rl=8
 * data pair, gm/ID 8 at 100 uA
 xd1 q_n d_p sd vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 nf=1 ad={wd*0.29} as={wd*0.29} pd={2*(wd+0.29)} ps={2*(wd+0.29)}
 xd2 q_p d_n sd vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 nf=1 ad={wd*0.29} as={wd*0.29} pd={2*(wd+0.29)} ps={2*(wd+0.29)}
-* hold pair, gm/ID 10 at balance, loop gain 2
+* hold pair, gm/ID 14 at balance, loop gain 3 (2.4 at rl=6)
+* It was widened from 1.5 um because at ss, 105 C with low resistors the output latch kept a loop gain of 1.2,
+* too little to regenerate within half a divclk period, and the divide-by-2 settled at its balance point.
 xh1 q_n q_p sh vss sky130_fd_pr__nfet_01v8_lvt w={wh} l=0.15 nf=1 ad={wh*0.29} as={wh*0.29} pd={2*(wh+0.29)} ps={2*(wh+0.29)}
 xh2 q_p q_n sh vss sky130_fd_pr__nfet_01v8_lvt w={wh} l=0.15 nf=1 ad={wh*0.29} as={wh*0.29} pd={2*(wh+0.29)} ps={2*(wh+0.29)}
 * The clock pair sits at the data levels and works as a switch, so it is standard Vt to keep the off side off at ff.

@@ -24,12 +24,21 @@ from either the first bias or a draft of the regulated one.
 | ota.pm_deg (at least 60) | 88.5 | 77.3 | 78.9 | 87.8 |
 | prescaler.ratio8, ratio9 | 8, 9 | 8, 9 | no divclk | 8, 9 |
 | prescaler.rise_ps (at most 100) | 52.5 | 60.1 | no divclk | 47.1 |
+| prescaler.ratio8, ratio9, wider hold pair | 8, 9 | 8, 9 | 8, 9 | 8, 9 |
+| prescaler.rise_ps, wider hold pair | 52.5 | 60.1 | 69.8 | 47.0 |
+| bias.current_ua (at most 400) | 352.8 | 355.7 | 377.7 | 334.8 |
+| vco.max_terminal_v (at most 1.98) | 1.861 | 1.727 | 1.953 | 1.772 |
+| startup.ready_us (at most 0.3) | 0.208 | 0.171 | 0.181 | 0.196 |
 
 Every row holds at the crossings except the prescaler at ss_hot_lowrc. There the CML outputs
 swing between about 1.23 and 1.62 V at the input but divclk stays high at 2.86 GHz and toggles
-once at 2.2 GHz. The prescaler bench feeds the block a fixed 50 uA, while the bias block makes
-its current from Vgs over a res_high_po, which rises when the resistors are low, so the bench is
-pessimistic there. The prescaler has not yet been run at that crossing with the bias block, and
-the case stays open in `signoff/pending`.
+once at 2.2 GHz. The same failure came back with the 53 uA that the bias block gives at that
+crossing in place of the bench's 50 uA. The divide-by-2 latches had too little hold-pair gain
+to regenerate there (see `prescaler-crossed-regeneration.md`). With the wider hold pair the
+prescaler divides at all four crossings and the four locked corners, with divclk rising in
+69.8 ps at ss_hot_lowrc.
 
-The oscillator benches (bands, vco) were not run at the crossings.
+The bias, vco and startup benches ran later at the same crossings, on the regulated bias and
+the retimed logic buffers, and hold every row there. The highest terminal voltage in the VCO
+is 1.953 V at ss_hot_lowrc, where the amplitude is largest. The bands, search and loop benches
+and the whole loop were not run at the crossings.
