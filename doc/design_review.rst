@@ -222,10 +222,10 @@ runs that followed.
        restarts move each node's start by what its mean missed.
      - settle bench prints ``vlock_correction_mv`` and ``held_drift_khz``
    * - R3.15
-     - The held run's charge is not Icp times its phase offset away from lock (156 uA a
-       picosecond below -390 ps, 361 uA from -390 to +270 ps at tt), so one held run put the
-       aim 220 ps (tt) to 1 ns (ss_hot) from the locked phase.
+     - The held run's charge is not Icp times its phase offset (152 uA at tt): it rises by
+       180 uA a picosecond from -660 to -40 ps and by about 380 uA from there to the locked
+       phase. One held run put the aim 220 ps (tt) to 1 ns (ss_hot) from the locked phase.
      - major
-     - Up to three held runs, each at the secant estimate of the last two, and the aim from
-       the secant through the last two.
+     - Up to four held runs, each at the secant estimate of the last two kept within 0.3 ns of
+       zero, until one delivers under 10 fC. The cause of the steep charge is not found.
      - settle bench prints ``offset_runs``, ``offset_slope_ua`` and ``start_offset_ps``
