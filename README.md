@@ -18,7 +18,8 @@ The pump is untrimmed and the band code is the only calibration.
 Every analog block is a hand-written SPICE subcircuit under `spice/`, sized from the gm/ID
 tables that `gmid/sweep.py` makes. The logic is SystemVerilog, built by Verilator into a
 library that ngspice runs through d_cosim, and it reaches the analog blocks only through
-transistor-level sky130_fd_sc_hd buffers.
+transistor-level sky130_fd_sc_hd buffers. fdiv is retimed there by a divclk-clocked flop, so
+its edge follows divclk and not the logic's output delay.
 
 The charge pump core and its dummy-node OTA are drawn by `layout/cp_core.py` and
 `layout/ota.py` (klayout.db), with every mirror and pair common-centroid between dummies.
@@ -89,10 +90,21 @@ quantization out of the loop.
 
 ## Time step
 
-Whole-loop runs use an 8 ps step limit. The comparison with a 4 ps run of the whole settle
-bench at tt on this circuit was started and stopped before it finished, so no record stands
-here yet. The settling misses at this step come from the fdiv edge's quantization to the time
-step (see Results).
+Whole-loop runs use an 8 ps step limit. Two settle runs at tt on the retimed loop, with the
+same bench and the band, Vlock and start found at each run's own step, give:
+
+| Step limit | settle_us | error_khz | Vlock | CPU minutes (preparation + main) |
+|---|---|---|---|---|
+| 4 ps | 0.444 | 6.21 | 0.8861 V | 31.2 + 56.5 |
+| 8 ps | 0.422 | 6.54 | 0.8974 V | 14.3 + 31.2 |
+
+The two differ by 21 ns in settling, well inside one 38.5 ns reference period, and by 0.3 kHz
+in locked error. The oscillator runs 0.1% slower at 8 ps (the trapezoidal rule at 51 points a
+cycle), which Vlock takes up by 11 mV. Both runs were made on 8 busy cores outside CI with
+`signoff sim ... settle --corner tt`, the 4 ps one through a scratch copy of the configuration
+whose settle command adds `--max-step 4p`. Both came before the prescaler's wider hold pair
+and before the bench's present search for the locked phase, so both started 213 ps from the
+locked phase.
 
 ## CPU time
 
