@@ -32,38 +32,36 @@ by `layout/merge.py`. Every other block is simulated from its schematic.
 ## Results
 
 Every row of the locked limits and the project's own rows, from the CI run of 2026-12-20 on a
-clean clone (`bash .ci/run`, 83 minutes on 8 cores). The table is written by
-`doc/results_table.py` from that run's `report.json`. The figure is signoff's worst value with
-its corner, and where one corner gave no value the other corners' figures are added from the
-same run's logs. cp_core and ota are their extracted netlists in every bench. Everything else
-is schematic. For chortune that run ended SIGNOFF FAIL only because settle_start_phase, met in the run
-before, was missed and not yet in `signoff/pending`. It is listed now, and every other failing
-row was already listed. In the same run cp_core ended SIGNOFF FAIL because its layout fault's
-build also extracted the faulted layout, which the extraction refuses. With that build cut to
-the GDS alone, cp_core gave SIGNOFF PASS when run again on its own. ota gave SIGNOFF PASS. The plot
-below is `benches/plot_settle.py` on the tt settle record of the same run.
+clean clone (`bash .ci/run`, 93 minutes on 8 cores). The table is written by
+`doc/results_table.py` from that run's `report.json`, with the stretch rows completed from
+signoff's notes. The figure is signoff's worst value with its corner. cp_core and ota are their
+extracted netlists in every bench, and everything else is schematic. That run ended SIGNOFF
+OPEN for chortune, every failing row being listed in `signoff/pending` (the model, the reset
+test and the flow are not built yet), and SIGNOFF PASS for cp_core and ota. All three planted
+faults were caught. The plot below is `benches/plot_settle.py` on the tt settle record of the
+same run.
 
 ![Settling at 2444 MHz, tt](doc/plots/settle_tt.png)
 
 | Row | Figure | Limit | CI result | Status |
 |---|---|---|---|---|
-| settling | `settle.settle_us` | <= 1.5 us | 1.948 us at tt, 1.907 at ss_cold, 1.716 at ss_hot; no value at ff_hot, still outside 100 kHz at 2 us | missed (pending) |
-| locked_error | `settle.error_khz` | <= 100 kHz | 1.2 kHz at tt, 5.2 at ss_cold, 30.5 at ss_hot; no value at ff_hot | missed at ff_hot (pending) |
-| power | `settle.power_mw` | <= 24 mW | 13.495 mW (at most 24) at tt | met |
+| settling | `settle.settle_us` | <= 1.5 us | 0.431758 us (at most 1.5) at ss_cold; 4 values from 0.41529 to 0.43176 | met |
+| locked_error | `settle.error_khz` | <= 100 kHz | 2.03095 kHz (at most 100) at ss_hot; 4 values from 0.54789 to 2.0309 | met |
+| power | `settle.power_mw` | <= 24 mW | 13.5033 mW (at most 24) at tt | met |
 | model_agreement | `settle.model_error_pct` | <= 15 % | no value, the model is not built | missed (pending) |
-| channels_locked | `lock.error_khz` | <= 100 kHz | 5.5 kHz at 2470 MHz (settled in 1.843 us); no value at 2418 MHz, still outside 100 kHz at 2 us | missed at 2418 MHz (pending) |
+| channels_locked | `lock.error_khz` | <= 100 kHz | 1.24852 kHz (at most 100) at tt channel=2470; 2 values from 1.0956 to 1.2485 | met |
 | last_step_code | `search.code_error` | <= 1 codes | 1 codes (at most 1) at tt; 4 values from 0 to 1 | met |
 | last_step_time | `search.step_us` | <= 0.8 us | 0.730706 us (at most 0.8) at ff_hot; 4 values from 0.73064 to 0.73071 | met |
 | search_time | `model.search_us` | <= 3.5 us | there is no [[bench]] named model yet | missed (pending) |
 | lock_time | `model.lock_us` | <= 10 us | there is no [[bench]] named model yet | missed (pending) |
 | reference_spur | `model.spur_dbc` | <= -55 dBc (stretch) | not measured, the model is not built | pending |
-| band_coverage | `bands.channel_margin_mhz` | >= 0 MHz | 35.9 MHz (at least 0) at ss_cold; 4 values from 35.9 to 55.6 | met |
-| band_overlap | `bands.overlap_pct` | >= 30 % | 287.9 % (at least 30) at ss_cold; 4 values from 287.9 to 639.8 | met |
+| band_coverage | `bands.channel_margin_mhz` | >= 0 MHz | 34.7 MHz (at least 0) at ss_cold; 4 values from 34.7 to 56.2 | met |
+| band_overlap | `bands.overlap_pct` | >= 30 % | 288 % (at least 30) at ss_cold; 4 values from 288 to 642.8 | met |
 | pump_mismatch | `cp.mismatch_pct` | <= 5 % | 2.945184 % (at most 5) at ff_hot, 3sigma of 30 samples; 8 values from -0.3384 to 2.9452 | met |
-| phase_margin | `loop.pm_deg` | >= 55 deg | 59.3573 deg (at least 55) at ff_hot; 4 values from 59.357 to 66.513 | met |
+| phase_margin | `loop.pm_deg` | >= 55 deg | 59.4346 deg (at least 55) at ff_hot; 4 values from 59.435 to 66.542 | met |
 | vco_phase_noise | `vco_noise.pn_1mhz_dbc` | <= -110 dBc/Hz (stretch) | -116.9 dBc/Hz at ss_hot; 4 values from -117.6 to -116.9 (Leeson estimate from .noise) | met (stretch) |
 | ota_stability | `ota.pm_deg` | >= 60 deg | 68.5316 deg (at least 60) at ff_hot; 4 values from 68.532 to 84.915 | met |
-| startup | `startup.ready_us` | <= 0.3 us | 0.270154 us (at most 0.3) at ss_hot; 4 values from 0.1754 to 0.27015 | met |
+| startup | `startup.ready_us` | <= 0.3 us | 0.272678 us (at most 0.3) at ss_hot; 4 values from 0.1763 to 0.27268 | met |
 | logic_bench | `logic.failures` | <= 0 | 0 (at most 0) at tt | met |
 | logic_reset | `reset.unknown_outputs` | <= 0 | there is no [[bench]] named reset yet | missed (pending) |
 | flow_violations | `flow.violations` | <= 0 | there is no [[bench]] named flow yet | missed (pending) |
@@ -73,20 +71,17 @@ below is `benches/plot_settle.py` on the tt settle record of the same run.
 | vco_device_voltage | `vco.max_terminal_v` | <= 1.98 V | 1.85074 V (at most 1.98) at ss_cold; 4 values from 1.6706 to 1.8507 | met |
 | prescaler_divide_by_8 | `prescaler.ratio8` | >= 7.99 <= 8.01 | 8 (at least 7.99, at most 8.01) at tt; 4 values from 8 to 8 | met |
 | prescaler_divide_by_9 | `prescaler.ratio9` | >= 8.99 <= 9.01 | 9 (at least 8.99, at most 9.01) at tt; 4 values from 9 to 9 | met |
-| divclk_edges | `prescaler.rise_ps` | <= 100 ps | 73.9 ps (at most 100) at ss_cold; 4 values from 49.5 to 73.9 | met |
+| divclk_edges | `prescaler.rise_ps` | <= 100 ps | 74 ps (at most 100) at ss_cold; 4 values from 49.5 to 74 | met |
 | hold_time_constant | `hold.tau_ns` | <= 45 ns | 38.8129 ns (at most 45) at ss_hot; 4 values from 22.878 to 38.813 | met |
 | hold_leakage | `hold.leak_na` | <= 1 nA | 0.0925235 nA (at most 1) at ss_hot; 4 values from 0.001243 to 0.092523 | met |
 | bias_current | `bias.current_ua` | <= 400 uA | 361.223 uA (at most 400) at ff_hot; 4 values from 277.19 to 361.22 | met |
-| settle_start_phase | `settle.start_offset_ps` | >= -50 ps <= 50 ps | 214 ps at tt, 336 at ss_cold, -964 at ss_hot; no value at ff_hot | missed (pending since this run) |
-| search_count | `search.count_error` | <= 1 counts | 0.624499 counts (at most 1) at ss_hot; 4 values from 0.05092 to 0.6245 | met |
+| settle_start_phase | `settle.start_offset_ps` | >= -50 ps <= 50 ps | -27.9007 ps (at least -50, at most 50) at tt; 4 values from -27.901 to -16.81 | met |
+| search_count | `search.count_error` | <= 1 counts | 0.757085 counts (at most 1) at ss_cold; 4 values from 0.050852 to 0.75709 | met |
 
-At tt the loop is within 150 kHz of the channel 0.4 us after release, and the settling figure
-is set by single reference periods 100 to 180 kHz off, every three to eight periods, up to the
-end of the record. In that record the fdiv edge, measured against the VCO's own cycles, jumps
-by one 8 ps time step from period to period, because the logic's output leaves d_cosim on an
-analog time point, and one step of pump pulse moves the control node by about 0.75 mV, or
-140 kHz. A transistor-level retiming flop on fdiv, clocked by divclk, would take that
-quantization out of the loop.
+Settling at 2444 MHz is 0.415 to 0.432 us at the four corners, from a start 57.6 to 59.0 mV off
+Vlock with Cz within 0.007 mV and the first edges 17 to 28 ps from the locked phase. Before fdiv
+was retimed on divclk it read 1.7 to 1.9 us, because the fdiv edge moved with the simulator's
+time points (`doc/notes/fdiv-retiming.md`).
 
 ## Time step
 
@@ -114,23 +109,23 @@ CPU time.
 
 | Bench | Runs | Minutes | What dominates |
 |---|---|---|---|
-| settle | 4 | 189 | 2.1 us of the whole loop at an 8 ps step (29 CPU-minutes), and 15 to 22 CPU-minutes of preparation: a 450 or 600 ns open Vlock run, a 240 ns offset run, two alignment runs and about ten oscillator runs |
-| search | 4 | 116 | 3.29 us of the search at an 8 ps step without the PFD, pump and OTA, 27 CPU-minutes a run |
-| lock | 2 | 90 | as settle, at 2418 and 2470 MHz |
-| bands | 4 | 49 | 16 codes in one ngspice session |
-| loop | 4 | 42 | 16 settled oscillator runs for Kvco, pump DC and filter AC |
+| settle | 4 | 225 | 2.1 us of the whole loop at an 8 ps step (31 to 33 CPU-minutes), and 22 to 23 CPU-minutes of preparation: a 300 ns open Vlock run, three held runs for the locked phase, two alignment runs and about ten short oscillator runs |
+| search | 4 | 132 | 3.29 us of the search at an 8 ps step without the PFD, pump and OTA, 33 minutes a run |
+| lock | 2 | 118 | as settle, at 2418 and 2470 MHz, with four held runs each |
+| loop | 4 | 50 | 16 settled oscillator runs for Kvco, pump DC and filter AC |
+| bands | 4 | 46 | 16 codes in one ngspice session |
 | cp | 120 | 37 | 30 mismatch samples at each corner on the extracted pump |
-| prescaler | 4 | 10 | ratios and the mc window |
-| startup | 4 | 5 | 800 ns of the oscillator, bias and hold from enable |
-| pfd, ota, vco, vco_noise, hold, bias, logic | 25 | 4 | |
-| all runs | 171 | 542 | |
+| prescaler | 4 | 9 | ratios and the mc window |
+| startup | 4 | 6 | 800 ns of the oscillator, bias and hold from enable |
+| vco, pfd, vco_noise, ota, bias, hold, logic | 25 | 4 | |
+| all runs | 171 | 627 | |
 
 The planted faults took another 9 minutes of wall time on 8 cores (the pump mirror slip reruns
 the 120 cp runs), and the cp_core and ota configurations under a minute each. The whole CI run
-took 83 minutes on `nproc` = 8: the first eight runs were the four settle runs, the two lock
-runs and the search at tt and ss_cold, the other two searches started after 27 minutes, and the
-short benches only after 45 minutes, when the settle and lock runs ended. That is far over the
-30 minute aim and the 75 minute, 400 CPU-minute budget, and a 2-core machine (about 290
+took 93 minutes on `nproc` = 8. The first eight runs were the four settle runs, the two lock
+runs and the search at tt and ss_cold. The other two searches started after 33 minutes, and the
+short benches only after 55 minutes, when the settle runs ended. That is three times the 30
+minute aim and over the 75 minute, 400 CPU-minute budget, and a 2-core machine (about 320
 minutes) would not finish within the 120 minute limit.
 
 ## Running it
