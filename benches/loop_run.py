@@ -445,6 +445,8 @@ def locked_offset(corner, code, channel, vlock, state, icp, runs=4, close=10e-15
     slope = icp
     while True:
         last = held[-1]
+        if not np.isfinite([last["charge"], last["offset"]]).all():
+            raise measure.MeasureError(f"offset_{len(held) - 1}: no charge or offset in the record")
         if len(held) > 1 and abs(last["offset"] - held[-2]["offset"]) > 20e-12:
             secant = (last["charge"] - held[-2]["charge"]) / (last["offset"] - held[-2]["offset"])
             slope = secant if 0.5 * icp < secant < 5 * icp else icp
