@@ -26,8 +26,8 @@ MAX_STEP = "8p"
 LOGIC_DELAY = "1.5n"
 
 # The first reference edge, which releases the loop, comes this long after t = 0. The
-# oscillator starts from its running state and is within 0.03 MHz of its settled frequency
-# by 80 ns at tt.
+# oscillator starts from its running state, and in a held run at tt its period frequency was
+# within 0.08 MHz of where it settled by 100 ns and within 0.03 MHz by 140 ns.
 PRE = 80e-9
 
 # Vlock is read only once the held frequency moves by less than this from one reference
