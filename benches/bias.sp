@@ -43,6 +43,8 @@ cvar vvar 0 20f
 cvar_up up_var 0 20f
 
 .control
+* one thread a run, as every run of the project
+set num_threads=1
 save i(vm_vco) i(vm_buf) i(vm_cml) i(vm_cp) i(vm_ota) i(vmu_vco) i(vmu_buf) i(vmu_cml) i(vmu_cp) i(vmu_ota) i(vramp) v(vvar) v(up_var) v(en) i(vdd)
 tran 0.5n 2u
 

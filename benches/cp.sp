@@ -26,6 +26,8 @@ xpump up upb dn dnb vctrl dummy icp vdd 0 cp_core
 xota vctrl dummy dummy iota vdd 0 ota
 
 .control
+* one thread a run, as every run of the project
+set num_threads=1
 save i(vctrl)
 let vdd_level = @vdd[dc]
 set vdd_level = $&vdd_level

@@ -20,6 +20,8 @@ rdnb dnb_s dnb 1k
 xpump up upb dn dnb vctrl dummy ibias vdd 0 cp_core
 
 .control
+* one thread a run, as every run of the project
+set num_threads=1
 save i(vctrl)
 let vdd_level = @vdd[dc]
 set vdd_level = $&vdd_level

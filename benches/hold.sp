@@ -34,6 +34,8 @@ vdrive_z drive_z 0 dc 0
 .ic v(vctrl)=0 v(vz)=0
 
 .control
+* one thread a run, as every run of the project
+set num_threads=1
 save v(vctrl) v(vz) v(hold) i(vleak_c) i(vleak_z) i(vdd_leak) i(vread_z) i(vdrive_c)
 let half = @vdd[dc]/2
 set half = $&half

@@ -29,6 +29,8 @@ xota vctrl fb dummy iota vdd 0 ota
 vprobe fb dummy dc 0 ac 1
 
 .control
+* one thread a run, as every run of the project
+set num_threads=1
 save v(dummy) v(fb) v(vctrl)
 set pm_min = 180
 set gbw_min = 1e4

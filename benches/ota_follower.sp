@@ -16,6 +16,8 @@ xota vin fb dummy ibias vdd 0 ota
 vprobe fb dummy dc 0 ac 1
 
 .control
+* one thread a run, as every run of the project
+set num_threads=1
 save v(dummy) v(fb)
 set pm_min = 180
 foreach level 0.5 0.8 1.1

@@ -16,6 +16,8 @@ cdn dn 0 8f
 cdnb dnb 0 8f
 
 .control
+* one thread a run, as every run of the project
+set num_threads=1
 tran 2p 60n
 meas tran up_rise when v(up)={vdd/2} rise=1
 meas tran up_fall when v(up)={vdd/2} fall=1

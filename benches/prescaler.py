@@ -68,6 +68,7 @@ cwire divclk 0 10f
 .tran 2p {np.ceil(tstop * 1e10) / 10:.1f}n 0 5p
 .save {SAVES}
 .control
+set num_threads=1
 run
 write {name}.raw
 .endc

@@ -49,6 +49,8 @@ cln lo_n 0 50f
 .nodeset v(vvar)=1.3 v(xbias.vhigh)=0.6
 
 .control
+* one thread a run, as every run of the project
+set num_threads=1
 save i(vsbias) v(tank_p) v(tank_n) i(vmeas) v(vctrl_pin) i(vsvco) i(vsbuf) v(pre_p) v(pre_n) v(lo_p) v(lo_n) v(itail) v(ibias) v(vctrl) v(xvco.gate3) v(xvco.gate2) v(xvco.gate1) v(xvco.gate0) v(vddc) v(xvco.tail) v(xvco.gate_hp) v(xvco.gate_hn) v(xvco.gate_lp) v(xvco.gate_ln) v(vvar) v(xvco.sw0p) v(xvco.sw0n) v(xvco.sw1p) v(xvco.sw1n) v(xvco.sw2p) v(xvco.sw2n) v(xvco.sw3p) v(xvco.sw3n) v(xbuf.in_p) v(xbuf.in_n) v(xbuf.tail1) v(xbuf.tail2)
 set worst = 0
 set worstmim = 0
