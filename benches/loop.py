@@ -50,7 +50,7 @@ alterparam b2={b2}
 alterparam b1={b1}
 alterparam b0={b0}
 reset
-tran 2p {stop}n 0 4p
+tran 2p {stop}n 0 8p
 let vd = v(tank_p) - v(tank_n)
 {points}
 destroy all
