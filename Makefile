@@ -49,7 +49,7 @@ build/extracted/%_merged.spice: build/layout/%.gds layout/merge.py
 SETTLE_LOG := build/signoff/chortune.sim.settle/spec/settle/tt/command.log
 
 sim: all
-	@echo "settle at tt, about 55 CPU-minutes: each ngspice run is listed as it ends"
+	@echo "settle at tt, about 30 CPU-minutes: each ngspice run is listed as it ends"
 	signoff sim signoff/chortune.toml settle --corner tt & sim=$$!; \
 	  sleep 5; tail -n +1 -F --pid=$$sim $(SETTLE_LOG) 2> /dev/null & \
 	  wait $$sim

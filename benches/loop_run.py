@@ -27,12 +27,16 @@ LOGIC_DELAY = "1.5n"
 
 # The first reference edge, which releases the loop, comes this long after t = 0. The
 # oscillator starts from its running state, and in a held run at tt its period frequency was
-# within 0.08 MHz of where it settled by 100 ns and within 0.03 MHz by 140 ns.
-PRE = 80e-9
+# within 0.55 MHz of where it settled at the start and within 0.08 MHz by 100 ns. A 0.5 MHz
+# error moves the phase by 8 ps a reference period, against the 60 mV start's 170 ps.
+PRE = 40e-9
 
-# Vlock is read only once the held frequency moves by less than this from one reference
-# period to the next.
+# Vlock is read only once the oscillator's frequency moves by less than this from one
+# reference period to the next.
 DRIFT_LIMIT = 20e3
+
+# Periods of the oscillator runs whose frequency is judged for drift
+DRIFT_PERIODS = 4
 
 SAVED = ["v(xtop.tank_p)", "v(xtop.tank_n)", "v(vctrl)", "v(vz)",
          "v(xtop.ref)", "v(xtop.fdiv)", "i(vsup)"]
@@ -250,25 +254,35 @@ def oscillator_nodes(names):
             and "#" not in column]
 
 
-def steady_state(corner, code, vctrl, stop=250e-9, max_step=None, with_frequency=False):
+def steady_state(corner, code, vctrl, stop=250e-9, max_step=None, with_frequency=False,
+                 periods=1):
     """Mean voltages of the oscillator's inner nodes once its bias networks have settled.
 
     The varactor gates settle with about 30 ns after the tank starts, and the off bank
     switch drains with about 100 ns. The prescaler is its input capacitance, the top level's
     wire loads are in place, and the control node is held through 1 kOhm with the filter's
-    and pump's capacitance on it.
+    and pump's capacitance on it. The means are taken over the last 30 ns. With
+    'with_frequency' the frequency of the last reference period comes too, and with 'periods'
+    above one, the frequencies of that many reference periods back from the end.
     """
-    names, values = oscillator_run(corner, f"steady_{code}_{vctrl:.4f}", code, vctrl, stop,
-                                   stop - 30e-9, max_step=max_step)
-    state = {node: float(np.mean(values[:, names.index(node)])) for node in oscillator_nodes(names)}
+    first = stop - periods * TREF - 1e-9
+    names, values = oscillator_run(corner, f"steady_{code}_{vctrl:.4f}_{stop * 1e9:.0f}", code,
+                                   vctrl, stop, min(first, stop - 30e-9), max_step=max_step)
+    time_axis = values[:, names.index("time")]
+    last = time_axis >= stop - 30e-9
+    state = {node: float(np.mean(values[last, names.index(node)]))
+             for node in oscillator_nodes(names)}
     if not state:
         raise SystemExit(f"steady_{code}_{vctrl:.4f}: no oscillator node in the record")
     if not with_frequency:
         return state
-    time_axis = values[:, names.index("time")]
     tank = values[:, names.index("tank_p")] - values[:, names.index("tank_n")]
     cycles = measure.crossings(time_axis, tank, 0.0, "rise")
-    return state, measure.mean_frequency(cycles, cycles[0], cycles[-1])
+    boundaries = stop - 0.5e-9 - TREF * np.arange(periods, -1, -1)
+    _, freqs = measure.period_frequency(cycles, boundaries)
+    if periods == 1:
+        return state, float(freqs[-1])
+    return state, freqs
 
 
 def running_start(corner, code, vctrl, state, shots=2, length=20e-9):
@@ -309,20 +323,42 @@ def calibrated_band(corner, channel, frequency):
     return code
 
 
-def oscillator_vlock(corner, code, channel, frequency, tries=5):
-    """Control voltage of the channel on the oscillator alone, within 1 MHz, and its Kvco."""
+def oscillator_vlock(corner, code, channel, frequency, tries=6, close=0.1e6):
+    """Control voltage of the channel on the oscillator alone, within 0.1 MHz, and its Kvco.
+
+    The oscillator alone carries the top level's loads and wire loads, and at tt it settled
+    within 25 kHz of the whole netlist held open at the same control voltage.
+    """
     points = [(v, frequency(code, v)) for v in (corner.vdd / 2, corner.vdd / 2 + 0.1)]
     for _ in range(tries):
         (v1, f1), (v2, f2) = points[-2:]
         target = float(np.clip(measure.secant(v1, f1, v2, f2, channel), 0.3, corner.vdd - 0.3))
         points.append((target, frequency(code, target)))
-        if abs(points[-1][1] - channel) < 1e6:
+        if abs(points[-1][1] - channel) < close:
             break
     else:
         raise SystemExit(f"no control voltage gives {channel / 1e6:.1f} MHz in band {code} "
-                         f"after {tries} steps")
+                         f"within {close / 1e3:.0f} kHz after {tries} steps")
     (v1, f1), (v2, f2) = points[-2:]
     return target, (f2 - f1) / (v2 - v1)
+
+
+def settled_vlock(corner, code, vlock, record, stops=(250e-9, 400e-9)):
+    """Drift of the oscillator at Vlock over its last reference periods, once it is under the
+    limit: the state and frequency at Vlock count only then. 'record' is the state and period
+    frequencies of the first stop's run. A run that still drifts is run again longer."""
+    for stop in stops:
+        if stop != stops[0]:
+            record = steady_state(corner, code, vlock, stop=stop, with_frequency=True,
+                                  periods=DRIFT_PERIODS)
+        state, freqs = record
+        try:
+            measure.settled_from(freqs, DRIFT_LIMIT)
+        except measure.MeasureError as error:
+            print(f"vlock: {error}", file=sys.stderr, flush=True)
+            continue
+        return state, float(abs(freqs[-1] - freqs[-2])), stop
+    raise SystemExit(f"oscillator at Vlock still drifting after {stops[-1] * 1e9:.0f} ns")
 
 
 def pump_current(corner, vctrl):
@@ -334,22 +370,63 @@ def pump_current(corner, vctrl):
     return float(np.interp(vctrl, points, [icp[point] for point in points]))
 
 
-def block_charge(corner, vctrl, periods=4):
-    """Pump charge a reference period at zero skew from bias, phase detector, pump and OTA."""
+def block_run(corner, vctrl, delay, name, periods=2):
+    """Pump charge a reference period and the skew at the phase detector's inputs, from bias,
+    phase detector, pump and OTA alone, with fdiv's source 'delay' after ref's."""
     template = (ROOT / "benches" / "pump_charge.sp").read_text()
     stop = (periods + 1) * TREF
-    out = corner.folder / "block_charge.dat"
+    out = corner.folder / f"{name}.dat"
     text = template.format(header=corner.header, netlist=corner.netlist, vdd=corner.vdd,
-                           vctrl=vctrl, period=TREF, high=TREF / 2 - 0.1e-9, stop=stop, out=out)
-    (corner.folder / "block_charge.sp").write_text(text)
-    run = ngspice(corner.folder, "block_charge", stop)
+                           vctrl=vctrl, period=TREF, high=TREF / 2 - 0.1e-9, stop=stop,
+                           out=out, div_start=TREF + delay)
+    (corner.folder / f"{name}.sp").write_text(text)
+    if out.exists():
+        out.unlink()
+    run = ngspice(corner.folder, name, stop)
     if run.returncode != 0 or not out.exists():
-        raise SystemExit("ngspice failed in block_charge: see block_charge.log")
-    data = measure.read_wrdata(out, ["time", "i(vctrl)"])
+        raise SystemExit(f"ngspice failed in {name}: see {name}.log")
+    data = measure.read_wrdata(out, ["time", "i(vctrl)", "v(ref)", "v(fdiv)"])
+    ref_edges = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2, "rise")
+    fdiv_edges = measure.crossings(data["time"], data["v(fdiv)"], corner.vdd / 2, "rise")
+    if ref_edges.size < periods or fdiv_edges.size < periods:
+        raise measure.MeasureError(f"{name}: too few ref or fdiv edges")
+
     # the first period holds the bias's start
-    start, stop = 1.5 * TREF, (periods + 0.5) * TREF
-    keep = (data["time"] >= start) & (data["time"] <= stop)
-    return float(np.trapezoid(data["i(vctrl)"][keep], data["time"][keep]) / (periods - 1))
+    start, end = 1.5 * TREF, (periods + 0.5) * TREF
+    keep = (data["time"] >= start) & (data["time"] <= end)
+    charge = np.trapezoid(data["i(vctrl)"][keep], data["time"][keep]) / (periods - 1)
+    skew = np.mean(fdiv_edges[1:periods] - ref_edges[1:periods])
+    return float(skew), float(charge)
+
+
+def locked_skew(corner, vctrl, icp, runs=5, close=2e-15, reach=0.3e-9, lag=85e-12):
+    """Skew at which the pump and phase detector deliver no charge a period.
+
+    The charge is convex in the skew (168 uA a picosecond at -290 ps and 763 uA at +150 ps,
+    tt), so the second run takes three times Icp as its slope and every later one the secant
+    through the two runs nearest zero charge. fdiv's driver leads ref's buffer by about 85 ps
+    at tt, and each run corrects that lag by what the last one measured. The runs stop once
+    one delivers under 2 fC.
+    """
+    points = []
+    delay = lag
+    while True:
+        skew, charge = block_run(corner, vctrl, delay, f"block_{len(points)}")
+        if not np.isfinite([skew, charge]).all():
+            raise measure.MeasureError(f"block_{len(points)}: no charge or skew in the record")
+        points.append((skew, charge))
+        lag = delay - skew
+        near = sorted(points, key=lambda point: abs(point[1]))[:2]
+        slope = 3 * icp
+        if len(near) == 2 and abs(near[0][0] - near[1][0]) > 2e-12:
+            secant = (near[0][1] - near[1][1]) / (near[0][0] - near[1][0])
+            if 0.5 * icp < secant < 10 * icp:
+                slope = secant
+        aim = near[0][0] - near[0][1] / slope
+        if abs(charge) < close or len(points) == runs:
+            break
+        delay = float(np.clip(aim, -reach, reach)) + lag
+    return {"aim": aim, "charge": near[0][1], "slope": slope, "runs": len(points)}
 
 
 def first_edges(data, vdd):
@@ -373,97 +450,13 @@ def start_state(data, vdd):
             float(fdiv_edges[0] - edge))
 
 
-def open_vlock(corner, code, channel, estimate, state, kvco, stops=(300e-9, 500e-9)):
-    """Vlock from the whole netlist held open at the estimate, read once its drift settles.
-
-    The pump is off and both filter nodes are held through 1 kOhm. The frequency of each
-    reference period is taken back from the end of the run, and only periods after the last
-    one that moved by 20 kHz or more count. A record that still drifts is run again longer.
-    The oscillator runs carry the top level's wire loads and the run starts from the
-    oscillator's running state, so at tt the whole netlist starts 0.55 MHz off where it settles,
-    within 0.03 MHz after 120 ns, and settles within 25 kHz of the oscillator alone.
-    """
-    for stop in stops:
-        data = simulate(corner, "vlock", code=code, stop=stop, vctrl=estimate, vz=estimate,
-                        mode="open", state=state)
-        boundaries = np.arange(stop - 1e-9, 5e-9, -TREF)[::-1]
-        _, freqs = measure.period_frequency(vco_cycles(data), boundaries)
-        try:
-            settled = measure.settled_from(freqs, DRIFT_LIMIT)
-        except measure.MeasureError as error:
-            print(f"vlock: {error}", file=sys.stderr, flush=True)
-            continue
-        freq = float(np.mean(freqs[settled:]))
-        return estimate + (channel - freq) / kvco, float(abs(freqs[-1] - freqs[-2])), stop
-    raise SystemExit(f"held oscillator still drifting after {stops[-1] * 1e9:.0f} ns")
-
-
-def held_loop(corner, code, channel, vlock, state, delay, name, periods=2):
-    """Pump charge and phase offset from the whole netlist with the pump running into the
-    held filter nodes.
-
-    At Vlock the VCO stays on the channel, so the phase stays near where the release put it
-    and the bench sources take the pump's charge a period.
-    """
-    stop = PRE + delay + (periods + 1) * TREF + 2e-9
-    data = simulate(corner, name, code=code, stop=stop, vctrl=vlock, vz=vlock,
-                    mode="closed", channel=channel, delay=delay, state=state, release=None,
-                    extra=["i(vhold_c)", "i(vhold_z)"])
-    ref_edges, fdiv_edges = first_edges(data, corner.vdd)
-    edges = ref_edges[1:periods + 2]
-    if edges.size < periods + 1:
-        raise measure.MeasureError(f"too few compared edges in {name}")
-    _, freqs = measure.period_frequency(vco_cycles(data), edges)
-
-    # charge and offset over the same whole periods, centred on the compared edges
-    start, end = edges[0] - TREF / 2, edges[-1] - TREF / 2
-    keep = (data["time"] >= start) & (data["time"] <= end)
-    current = data["i(vhold_c)"] + data["i(vhold_z)"]
-    charge = np.trapezoid(current[keep], data["time"][keep]) / (edges.size - 1)
-    offsets = [fdiv_edges[np.argmin(np.abs(fdiv_edges - edge))] - edge for edge in edges[:-1]]
-    return {
-        "error": float(np.mean(freqs) - channel),
-        "charge": float(charge),
-        "offset": float(np.mean(offsets)),
-        "phase": float(fdiv_edges[0] - edges[0]),
-    }
-
-
-def locked_offset(corner, code, channel, vlock, state, icp, runs=4, close=10e-15, reach=0.3e-9):
-    """Phase offset at which the pump delivers no charge, from up to four held runs.
-
-    The first run's offset falls where the release puts it, often 1 ns or more from lock,
-    and the charge is far from Icp times the offset: at tt it rose by 180 uA a picosecond
-    from -660 to -40 ps and by about 380 uA from there to the locked phase. Every later run
-    starts at the secant estimate through the last two, or Icp's after the first, kept within
-    0.3 ns of zero, since an estimate far out can fall past the edge of the phases that the
-    release reaches. The runs stop once one is within 10 fC, and the aim is the last estimate.
-    """
-    delay = 0.5e-9
-    held = [held_loop(corner, code, channel, vlock, state, delay, "offset_0")]
-    held[0]["delay"] = delay
-    slope = icp
-    while True:
-        last = held[-1]
-        if not np.isfinite([last["charge"], last["offset"]]).all():
-            raise measure.MeasureError(f"offset_{len(held) - 1}: no charge or offset in the record")
-        if len(held) > 1 and abs(last["offset"] - held[-2]["offset"]) > 20e-12:
-            secant = (last["charge"] - held[-2]["charge"]) / (last["offset"] - held[-2]["offset"])
-            slope = secant if 0.5 * icp < secant < 5 * icp else icp
-        aim = last["offset"] - last["charge"] / slope
-        if abs(last["charge"]) < close or len(held) == runs:
-            break
-        target = float(np.clip(aim, -reach, reach))
-        delay = (delay + last["offset"] - target) % TDIV
-        held.append(held_loop(corner, code, channel, vlock, state, delay, f"offset_{len(held)}"))
-        held[-1]["delay"] = delay
-    last.update(aim=aim, slope=slope, zero_charge=last["charge"] - slope * last["offset"],
-                first_charge=held[0]["charge"], first_offset=held[0]["offset"], runs=len(held))
-    return last
+# In the first start runs of the CI of 2026-12-20 the control node fell by 3.3 to 4.8 mV in
+# the nanosecond after its release, so the first try starts that much higher.
+START_FALL = 0.0042
 
 
 def aligned_start(corner, code, channel, vlock, state, delay, target_phase, offset=0.0585,
-                  tries=3):
+                  tries=4):
     """Held voltages and reference phase that give the wanted state at the first compared edge.
 
     The release crosses into divclk, so the first fdiv edge lands anywhere in one divclk
@@ -472,13 +465,15 @@ def aligned_start(corner, code, channel, vlock, state, delay, target_phase, offs
     corrected by what the previous try missed, since the control node drifts in the last
     nanosecond after its release.
     """
-    vctrl0, vz0 = vlock + offset, vlock
+    vctrl0, vz0 = vlock + offset + START_FALL, vlock
     for attempt in range(tries):
         if not 0 <= delay <= 2 * TDIV:
             delay = delay % TDIV
         release = PRE + delay + TREF - 1e-9
-        # the first fdiv edge falls up to 2 ns after the first compared reference edge
-        data = simulate(corner, f"start_{attempt}", code=code, stop=release + 5e-9,
+        # The first fdiv edge falls up to 2 ns after the first compared reference edge. Three
+        # runs stopped with a time step too small exactly at their stop of release + 5 ns, and
+        # ran once the stop was put on a 10 ps grid.
+        data = simulate(corner, f"start_{attempt}", code=code, stop=round(release + 5e-9, 11),
                         vctrl=vctrl0, vz=vz0, mode="closed", channel=channel, delay=delay,
                         state=state, release=release)
         vctrl, vz, phase = start_state(data, corner.vdd)
@@ -500,35 +495,24 @@ def settle(corner, channel, length=2.0e-6):
     def frequency(code, vctrl):
         key = (code, round(vctrl, 6))
         if key not in cache:
-            cache[key] = steady_state(corner, code, vctrl, with_frequency=True)
-        return cache[key][1]
+            cache[key] = steady_state(corner, code, vctrl, with_frequency=True,
+                                      periods=DRIFT_PERIODS)
+        return float(cache[key][1][-1])
 
-    def running(code, vctrl):
-        frequency(code, vctrl)
-        key = (code, round(vctrl, 6))
-        if key not in starts:
-            starts[key] = running_start(corner, code, vctrl, cache[key][0])
-        return starts[key]
-
-    starts = {}
-
-    # band and Vlock on the oscillator alone
+    # band, Vlock and the running state at Vlock on the oscillator alone
     code = calibrated_band(corner, channel, frequency)
-    estimate, kvco = oscillator_vlock(corner, code, channel, frequency)
-    icp = pump_current(corner, estimate)
+    vlock, kvco = oscillator_vlock(corner, code, channel, frequency)
+    _, drift, held_ns = settled_vlock(corner, code, vlock, cache[(code, round(vlock, 6))])
+    icp = pump_current(corner, vlock)
 
-    # Vlock from the whole netlist held open, then the locked offset with the pump running
-    vlock, drift, held_ns = open_vlock(corner, code, channel, estimate,
-                                       running(code, estimate), kvco)
-    held = locked_offset(corner, code, channel, vlock, running(code, vlock), icp)
-    delay = held["delay"]
+    # phase aim from the pump and phase detector alone
+    locked = locked_skew(corner, vlock, icp)
 
-    # start 60 mV off, its phase predicted from the held run and the faster first period
-    state = running(code, vlock + 0.0585)
-    early = TREF * kvco * 0.0585 / channel
-    delay += held["phase"] - early - held["aim"]
-    delay, (vctrl0, vz0), alignments = aligned_start(corner, code, channel, vlock, state, delay,
-                                                     held["aim"])
+    # start 60 mV off, at the aim
+    high = vlock + 0.0585
+    state = running_start(corner, code, high, steady_state(corner, code, high))
+    delay, (vctrl0, vz0), alignments = aligned_start(corner, code, channel, vlock, state,
+                                                     0.5e-9, locked["aim"])
     start = PRE + delay
     release = start + TREF - 1e-9
     aligned = child_cpu()
@@ -537,10 +521,12 @@ def settle(corner, channel, length=2.0e-6):
                     state=state, release=release)
     finished = child_cpu()
 
+    # the start against the loop's own locked value, the stored node's mean at the end
+    final_vz = float(np.mean(data["v(vz)"][data["time"] >= start + length - 0.5e-6]))
     vctrl, vz, phase = start_state(data, corner.vdd)
-    problems = measure.check_start(vctrl, vz, vlock)
-    if abs(phase - held["aim"]) >= 50e-12:
-        problems.append(f"first edges {(phase - held['aim']) * 1e12:.0f} ps from the aim")
+    problems = measure.check_start(vctrl, vz, final_vz)
+    if abs(phase - locked["aim"]) >= 50e-12:
+        problems.append(f"first edges {(phase - locked['aim']) * 1e12:.0f} ps from the aim")
     if problems:
         raise SystemExit("settling start out of range: " + "; ".join(problems))
 
@@ -557,24 +543,21 @@ def settle(corner, channel, length=2.0e-6):
     figures = {
         "band_code": code,
         "vlock_v": vlock,
-        "vlock_correction_mv": 1e3 * (vlock - estimate),
+        "locked_vz_v": final_vz,
+        "vlock_error_mv": 1e3 * (vlock - final_vz),
         "held_drift_khz": drift / 1e3,
         "held_run_ns": held_ns * 1e9,
-        "offset_run_error_khz": held["error"] / 1e3,
         "kvco_mhz_v": kvco / 1e6,
-        "start_vctrl_mv": 1e3 * (vctrl - vlock),
-        "start_vz_mv": 1e3 * (vz - vlock),
+        "start_vctrl_mv": 1e3 * (vctrl - final_vz),
+        "start_vz_mv": 1e3 * (vz - final_vz),
         "start_phase_ps": 1e12 * phase,
         "lock_phase_ps": 1e12 * float(np.mean(lock_phase)),
         "start_offset_ps": 1e12 * (phase - float(np.mean(lock_phase))),
-        "offset_aim_ps": 1e12 * held["aim"],
-        "offset_charge_fc": 1e15 * held["charge"],
-        "offset_first_ps": 1e12 * held["first_offset"],
-        "offset_first_charge_fc": 1e15 * held["first_charge"],
-        "offset_slope_ua": 1e6 * held["slope"],
-        "offset_runs": held["runs"],
-        "loop_charge_fc": 1e15 * held["zero_charge"],
-        "block_charge_fc": 1e15 * block_charge(corner, vlock),
+        "offset_aim_ps": 1e12 * locked["aim"],
+        "aim_error_ps": 1e12 * (locked["aim"] - float(np.mean(lock_phase))),
+        "aim_charge_fc": 1e15 * locked["charge"],
+        "aim_slope_ua": 1e6 * locked["slope"],
+        "aim_runs": locked["runs"],
         "icp_ua": 1e6 * icp,
         "alignment_runs": alignments,
         "settle_us": (settled - start) * 1e6,

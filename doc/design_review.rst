@@ -110,7 +110,7 @@ Review of the first circuit
 
 The first circuit was read block by block with its records at tt and measured in short runs of
 its own blocks. R3.1 to R3.7 come from that reading, and R3.8 to R3.11 from a second reading
-of the changed plan, by arithmetic only. R3.12 to R3.15 come from the records of the corner
+of the changed plan, by arithmetic only. R3.12 to R3.16 come from the records of the corner
 runs that followed.
 
 .. list-table::
@@ -128,8 +128,9 @@ runs that followed.
        7.6 mV. Settling measured the bench's start.
      - blocker
      - vvar from a regulator with a follower output, gate resistors of 12 kOhm on 2.5 pF
-       (30 ns), about 3% of tank Q. Vlock is read from the held whole netlist only from the
-       period on which its frequency moves by less than 20 kHz a period.
+       (30 ns), about 3% of tank Q. Vlock is read from the oscillator alone, with the top
+       level's loads, only once its frequency moves by less than 20 kHz a period, and the
+       settle bench checks its start against the stored node's mean over the last 0.5 us.
      - settle bench prints ``held_drift_khz`` and stops on a drifting record;
        ``tests/cases/held_drifting.json`` fails that check
    * - R3.2
@@ -156,9 +157,13 @@ runs that followed.
      - The pump and phase detector alone deliver 37.8 fC a period at zero skew, the loop's
        held run 95 fC.
      - major
-     - Both charges are printed side by side for the model. The difference is not yet found
-       or reduced.
-     - settle bench prints ``block_charge_fc`` and ``offset_charge_fc``
+     - The charge against skew is convex (168 uA a picosecond at -290 ps, 763 uA at
+       +150 ps, in the block alone), so the zero-skew figure of a straight line through the
+       held runs meant little, and edge shape at the detector's inputs moves it by several fC.
+       With ref through its own buffer and fdiv through a driver as weak as the retiming
+       flop, the block came within 2.4 fC of the held loop at the same skew at every corner,
+       so the phase aim now comes from block runs alone.
+     - settle bench prints ``aim_error_ps``, the aim less the loop's own locked phase
    * - R3.6
      - A new user needed four commands, and ``make sim`` stopped after two hours with no result.
      - major
@@ -194,9 +199,10 @@ runs that followed.
      - A phase aim from a pump-and-PFD run that is 57 fC off the loop moves the start by about
        375 ps while the start check still passes.
      - major
-     - The aim comes from the held whole-netlist run with the pump running, and the block
-       run's charge is printed beside it.
-     - settle bench prints ``block_charge_fc`` and ``offset_charge_fc``
+     - The aim came from held whole-netlist runs with the pump running until the block
+       agreed with them within 10 fC (R3.5). It now comes from the block, and the settle
+       bench compares it with the phase at which its own run locks.
+     - settle bench prints ``aim_error_ps``; the ``settle_start_phase`` row
    * - R3.12
      - The model's settling from the nominal 60 mV start can differ from the transistors' by
        up to 15% for the start's own tolerance (2 mV on Cz).
@@ -220,12 +226,24 @@ runs that followed.
      - major
      - The oscillator runs carry the wire loads and the control node's load, and two 20 ns
        restarts move each node's start by what its mean missed.
-     - settle bench prints ``vlock_correction_mv`` and ``held_drift_khz``
+     - settle bench prints ``vlock_error_mv`` and ``held_drift_khz``
    * - R3.15
      - The held run's charge is not Icp times its phase offset (152 uA at tt): it rises by
        180 uA a picosecond from -660 to -40 ps and by about 380 uA from there to the locked
        phase. One held run put the aim 220 ps (tt) to 1 ns (ss_hot) from the locked phase.
      - major
-     - Up to four held runs, each at the secant estimate of the last two kept within 0.3 ns of
-       zero, until one delivers under 10 fC. The cause of the steep charge is not found.
-     - settle bench prints ``offset_runs``, ``offset_slope_ua`` and ``start_offset_ps``
+     - Up to five block runs, the second with three times Icp as its slope and the later
+       ones with the secant through the two nearest zero charge, until one delivers under
+       2 fC. The steep charge comes from the pump's own turn-on transient (R3.16).
+     - settle bench prints ``aim_runs``, ``aim_slope_ua`` and ``start_offset_ps``;
+       ``tests/test_locked_skew.py``
+   * - R3.16
+     - Near lock the pump and phase detector deliver 2.4 to 3.2 times the DC pump current a
+       picosecond of skew, because the shorter pulse ends inside the up branch's turn-on
+       transient. At 2.5 times the DC gain the loop's margin at tt, band 7, falls from 63.7 to
+       50.8 degrees and its crossover rises to 2.05 MHz.
+     - major
+     - Open. The phase margin row is met with the DC current, and settling is unaffected. A
+       pump that reaches its DC current within a fraction of the reset overlap would remove
+       it.
+     - pump-and-detector block runs at six skews (``doc/notes/pump-gain-near-lock.md``)

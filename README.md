@@ -101,6 +101,11 @@ whose settle command adds `--max-step 4p`. Both came before the prescaler's wide
 and before the bench's present search for the locked phase, so both started 213 ps from the
 locked phase.
 
+The loop bench's oscillator sweeps use 8 ps as well. At tt its worst margin read 62.444
+degrees, with Kvco from 142.7 to 227 MHz/V, against 62.424 degrees and 143 to 227.5 MHz/V at
+4 ps in the CI run of 2026-12-20, and the run took 6.0 minutes against 12.4 (`signoff sim`,
+seven runs on 8 cores).
+
 ## CPU time
 
 Minutes of each bench in the CI run above, added over its runs, from the run folders' file

@@ -24,3 +24,9 @@ oscillator alone, each moving every node's start by what its mean missed in the 
 take most of that out: the whole netlist held open at tt now starts 0.55 MHz off, is within
 30 kHz after 120 ns and settles 25 kHz from the oscillator alone. The held run is now 300 ns,
 with a 500 ns retry.
+
+The open run has since been dropped to cut the bench's preparation. Vlock comes from the
+oscillator alone, within 0.1 MHz of the channel, and counts only once the oscillator's
+frequency moves by less than 20 kHz over its last four reference periods. The settle bench
+checks its start against the loop's own locked value, the stored node's mean over the last
+0.5 us of the run, and prints how far Vlock was from it (`vlock_error_mv`).
