@@ -31,8 +31,8 @@ by `layout/merge.py`. Every other block is simulated from its schematic.
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from the CI run of 2026-12-20 on a
-clean clone (`bash .ci/run`, 93 minutes on 8 cores). The table is written by
+Every row of the locked limits and the project's own rows, from the CI run of 2026-12-21 on a
+clean clone (`bash .ci/run`, 58 minutes on 8 cores). The table is written by
 `doc/results_table.py` from that run's `report.json`, with the stretch rows completed from
 signoff's notes. The figure is signoff's worst value with its corner. cp_core and ota are their
 extracted netlists in every bench, and everything else is schematic. That run ended SIGNOFF
@@ -45,11 +45,11 @@ same run.
 
 | Row | Figure | Limit | CI result | Status |
 |---|---|---|---|---|
-| settling | `settle.settle_us` | <= 1.5 us | 0.431758 us (at most 1.5) at ss_cold; 4 values from 0.41529 to 0.43176 | met |
-| locked_error | `settle.error_khz` | <= 100 kHz | 2.03095 kHz (at most 100) at ss_hot; 4 values from 0.54789 to 2.0309 | met |
+| settling | `settle.settle_us` | <= 1.5 us | 0.433757 us (at most 1.5) at ss_cold; 4 values from 0.42013 to 0.43376 | met |
+| locked_error | `settle.error_khz` | <= 100 kHz | 0.809166 kHz (at most 100) at ss_cold; 4 values from 0.032099 to 0.80917 | met |
 | power | `settle.power_mw` | <= 24 mW | 13.5033 mW (at most 24) at tt | met |
 | model_agreement | `settle.model_error_pct` | <= 15 % | no value, the model is not built | missed (pending) |
-| channels_locked | `lock.error_khz` | <= 100 kHz | 1.24852 kHz (at most 100) at tt channel=2470; 2 values from 1.0956 to 1.2485 | met |
+| channels_locked | `lock.error_khz` | <= 100 kHz | 0.589663 kHz (at most 100) at tt channel=2470; 2 values from 0.44305 to 0.58966 | met |
 | last_step_code | `search.code_error` | <= 1 codes | 1 codes (at most 1) at tt; 4 values from 0 to 1 | met |
 | last_step_time | `search.step_us` | <= 0.8 us | 0.730706 us (at most 0.8) at ff_hot; 4 values from 0.73064 to 0.73071 | met |
 | search_time | `model.search_us` | <= 3.5 us | there is no [[bench]] named model yet | missed (pending) |
@@ -58,7 +58,7 @@ same run.
 | band_coverage | `bands.channel_margin_mhz` | >= 0 MHz | 34.7 MHz (at least 0) at ss_cold; 4 values from 34.7 to 56.2 | met |
 | band_overlap | `bands.overlap_pct` | >= 30 % | 288 % (at least 30) at ss_cold; 4 values from 288 to 642.8 | met |
 | pump_mismatch | `cp.mismatch_pct` | <= 5 % | 2.945184 % (at most 5) at ff_hot, 3sigma of 30 samples; 8 values from -0.3384 to 2.9452 | met |
-| phase_margin | `loop.pm_deg` | >= 55 deg | 59.4346 deg (at least 55) at ff_hot; 4 values from 59.435 to 66.542 | met |
+| phase_margin | `loop.pm_deg` | >= 55 deg | 59.4411 deg (at least 55) at ff_hot; 4 values from 59.441 to 66.562 | met |
 | vco_phase_noise | `vco_noise.pn_1mhz_dbc` | <= -110 dBc/Hz (stretch) | -116.9 dBc/Hz at ss_hot; 4 values from -117.6 to -116.9 (Leeson estimate from .noise) | met (stretch) |
 | ota_stability | `ota.pm_deg` | >= 60 deg | 68.5316 deg (at least 60) at ff_hot; 4 values from 68.532 to 84.915 | met |
 | startup | `startup.ready_us` | <= 0.3 us | 0.272678 us (at most 0.3) at ss_hot; 4 values from 0.1763 to 0.27268 | met |
@@ -75,13 +75,22 @@ same run.
 | hold_time_constant | `hold.tau_ns` | <= 45 ns | 38.8129 ns (at most 45) at ss_hot; 4 values from 22.878 to 38.813 | met |
 | hold_leakage | `hold.leak_na` | <= 1 nA | 0.0925235 nA (at most 1) at ss_hot; 4 values from 0.001243 to 0.092523 | met |
 | bias_current | `bias.current_ua` | <= 400 uA | 361.223 uA (at most 400) at ff_hot; 4 values from 277.19 to 361.22 | met |
-| settle_start_phase | `settle.start_offset_ps` | >= -50 ps <= 50 ps | -27.9007 ps (at least -50, at most 50) at tt; 4 values from -27.901 to -16.81 | met |
+| settle_start_phase | `settle.start_offset_ps` | >= -50 ps <= 50 ps | 6.67516 ps (at least -50, at most 50) at ss_cold; 4 values from 4.8185 to 6.6752 | met |
 | search_count | `search.count_error` | <= 1 counts | 0.757085 counts (at most 1) at ss_cold; 4 values from 0.050852 to 0.75709 | met |
 
-Settling at 2444 MHz is 0.415 to 0.432 us at the four corners, from a start 57.6 to 59.0 mV off
-Vlock with Cz within 0.007 mV and the first edges 17 to 28 ps from the locked phase. Before fdiv
-was retimed on divclk it read 1.7 to 1.9 us, because the fdiv edge moved with the simulator's
-time points (`doc/notes/fdiv-retiming.md`).
+Settling at 2444 MHz is 0.420 to 0.434 us at the four corners. Each run starts with the control
+node 58.7 to 59.4 mV from the value that its own stored node settles at, Cz within 0.54 mV of
+it, and the first edges 5 to 7 ps from the phase at which the loop locks. Before fdiv was
+retimed on divclk settling read 1.7 to 1.9 us, because the fdiv edge moved with the
+simulator's time points (`doc/notes/fdiv-retiming.md`).
+
+The bench prepares each run in about 6.5 CPU-minutes. Vlock comes from the oscillator alone,
+with the top level's loads, within 0.1 MHz of the channel and once its frequency moves by less
+than 20 kHz a reference period. It came out 0.22 to 0.54 mV from the loop's own locked value.
+The phase aim is the skew at which the pump and phase detector alone deliver no charge, from
+two or three 115 ns runs of those blocks, and it fell within 4.1 ps of the phase at which each
+run locked (`doc/notes/pump-gain-near-lock.md`). Two whole-netlist start runs then align the
+reference phase and the held voltages.
 
 ## Time step
 
@@ -109,29 +118,30 @@ seven runs on 8 cores).
 ## CPU time
 
 Minutes of each bench in the CI run above, added over its runs, from the run folders' file
-times. Every run is one ngspice thread, so on the loaded machine its wall time is close to its
-CPU time.
+times. Every ngspice run keeps to one thread, so on the loaded machine a run's wall time is
+close to its CPU time. The prescaler bench runs two ngspice sessions side by side, so its CPU
+time is up to twice its minutes here.
 
 | Bench | Runs | Minutes | What dominates |
 |---|---|---|---|
-| settle | 4 | 225 | 2.1 us of the whole loop at an 8 ps step (31 to 33 CPU-minutes), and 22 to 23 CPU-minutes of preparation: a 300 ns open Vlock run, three held runs for the locked phase, two alignment runs and about ten short oscillator runs |
-| search | 4 | 132 | 3.29 us of the search at an 8 ps step without the PFD, pump and OTA, 33 minutes a run |
-| lock | 2 | 118 | as settle, at 2418 and 2470 MHz, with four held runs each |
-| loop | 4 | 50 | 16 settled oscillator runs for Kvco, pump DC and filter AC |
-| bands | 4 | 46 | 16 codes in one ngspice session |
-| cp | 120 | 37 | 30 mismatch samples at each corner on the extracted pump |
-| prescaler | 4 | 9 | ratios and the mc window |
-| startup | 4 | 6 | 800 ns of the oscillator, bias and hold from enable |
-| vco, pfd, vco_noise, ota, bias, hold, logic | 25 | 4 | |
-| all runs | 171 | 627 | |
+| settle | 4 | 124 | 2.1 us of the whole loop at an 8 ps step (24 to 25 CPU-minutes), and 6.3 to 7.0 CPU-minutes of preparation: two 83 ns start runs of the whole netlist, two or three block runs of the pump and phase detector, and about eight oscillator runs |
+| search | 4 | 101 | 3.29 us of the search at an 8 ps step without the PFD, pump and OTA, 24 to 25 minutes a run |
+| lock | 2 | 64 | as settle, at 2418 and 2470 MHz |
+| bands | 4 | 35 | 16 codes in one ngspice session at a 5 ps step |
+| cp | 120 | 27 | 30 mismatch samples at each corner on the extracted pump |
+| loop | 4 | 21 | 16 codes of oscillator sweeps at an 8 ps step, pump DC and filter AC |
+| prescaler | 4 | 7 | ratios and the mc window |
+| startup | 4 | 5 | 800 ns of the oscillator, bias and hold from enable |
+| pfd, vco, ota, vco_noise, bias, hold, logic | 25 | 3 | |
+| all runs | 171 | 386 | |
 
-The planted faults took another 9 minutes of wall time on 8 cores (the pump mirror slip reruns
-the 120 cp runs), and the cp_core and ota configurations under a minute each. The whole CI run
-took 93 minutes on `nproc` = 8. The first eight runs were the four settle runs, the two lock
-runs and the search at tt and ss_cold. The other two searches started after 33 minutes, and the
-short benches only after 55 minutes, when the settle runs ended. That is three times the 30
-minute aim and over the 75 minute, 400 CPU-minute budget, and a 2-core machine (about 320
-minutes) would not finish within the 120 minute limit.
+The first eight runs were the four settle runs, the two lock runs and the search at tt and
+ss_cold. The other two searches started after 25 minutes, and the short benches after 30
+minutes, when the settle runs ended. The bench runs ended after 51 minutes. The planted faults
+then took 6 minutes (the pump mirror slip reruns the 120 cp runs), and the cp_core and ota
+configurations under a minute each. The whole CI run took 58 minutes on `nproc` = 8, inside
+the budget of 75 minutes and 400 CPU-minutes but almost twice the 30 minute aim. A 2-core
+machine would need about 200 minutes and would not finish within the 120 minute limit.
 
 ## Running it
 
