@@ -243,7 +243,7 @@ runs that followed.
        transient. At 2.5 times the DC gain the loop's margin at tt, band 7, falls from 63.7 to
        50.8 degrees and its crossover rises to 2.05 MHz.
      - major
-     - Open. The phase margin row is met with the DC current, and settling is unaffected. A
-       pump that reaches its DC current within a fraction of the reset overlap would remove
-       it.
+     - Open. The phase margin row is met with the DC current, and settling from the 60 mV
+       start stays at 0.42 to 0.44 us. A pump that reaches its DC current within a fraction
+       of the reset overlap would remove it.
      - pump-and-detector block runs at six skews (``doc/notes/pump-gain-near-lock.md``)
