@@ -46,15 +46,19 @@ build/extracted/%_merged.spice: build/layout/%.gds layout/merge.py
 	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 # signoff prints the bench's figures at the end, so the runs' progress is shown from its log
-SETTLE_LOG := build/signoff/chortune.sim.settle/spec/settle/tt/command.log
+SETTLE_RUN := build/signoff/chortune.sim.settle/spec/settle/tt
 
+# signoff sim exits non-zero while model_agreement has no value, so the plot is made first
+# and its status is passed on
 sim: all
 	@echo "settle at tt, about 30 CPU-minutes: each ngspice run is listed as it ends"
 	signoff sim signoff/chortune.toml settle --corner tt & sim=$$!; \
-	  sleep 5; tail -n +1 -F --pid=$$sim $(SETTLE_LOG) 2> /dev/null & \
-	  wait $$sim
-	mkdir -p doc/plots
-	$(PYTHON) benches/plot_settle.py build/signoff/chortune.sim.settle/spec/settle/tt/settle.dat 2444 doc/plots/settle_tt.png
+	  sleep 5; tail -n +1 -F --pid=$$sim $(SETTLE_RUN)/command.log 2> /dev/null & \
+	  wait $$sim; status=$$?; \
+	  mkdir -p doc/plots; \
+	  $(PYTHON) benches/plot_settle.py $(SETTLE_RUN)/settle.dat 2444 doc/plots/settle_tt.png || status=1; \
+	  [ $$status -eq 0 ] || echo "status $$status: see the rows above; those not met or not measured yet are listed in signoff/pending"; \
+	  exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests

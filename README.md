@@ -155,7 +155,8 @@ A new user types two commands. `make sim` installs the Python packages that the 
 imports, builds the tables, the logic and the drawn core, and runs the whole loop on
 transistors at typical, locking at 2444 MHz from a 60 mV start. It lists each ngspice run with
 its simulated and CPU time as it ends, and plots frequency against time into
-`doc/plots/settle_tt.png`. `make test` runs the tests exactly as CI does: pytest, then
+`doc/plots/settle_tt.png`. Until the model is built it then ends with status 2, because
+signoff's settle rows include model_agreement, which has no value yet. `make test` runs the tests exactly as CI does: pytest, then
 `signoff run` on every configuration in `signoff/`. `make bench-NAME CORNER=ss_hot` runs one
 bench at one corner.
 
