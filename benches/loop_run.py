@@ -343,21 +343,20 @@ def oscillator_vlock(corner, code, channel, frequency, tries=6, close=0.1e6):
     return target, (f2 - f1) / (v2 - v1)
 
 
-def settled_vlock(corner, code, vlock, record, stops=(250e-9, 400e-9)):
-    """Drift of the oscillator at Vlock over its last reference periods, once it is under the
-    limit: the state and frequency at Vlock count only then. 'record' is the state and period
+def settled_vlock(corner, code, vlock, freqs, stops=(250e-9, 400e-9)):
+    """Drift of the oscillator at Vlock over its last reference periods, and the run's length,
+    once the drift is under the limit: Vlock counts only then. 'freqs' are the period
     frequencies of the first stop's run. A run that still drifts is run again longer."""
     for stop in stops:
         if stop != stops[0]:
-            record = steady_state(corner, code, vlock, stop=stop, with_frequency=True,
-                                  periods=DRIFT_PERIODS)
-        state, freqs = record
+            _, freqs = steady_state(corner, code, vlock, stop=stop, with_frequency=True,
+                                    periods=DRIFT_PERIODS)
         try:
             measure.settled_from(freqs, DRIFT_LIMIT)
         except measure.MeasureError as error:
             print(f"vlock: {error}", file=sys.stderr, flush=True)
             continue
-        return state, float(abs(freqs[-1] - freqs[-2])), stop
+        return float(abs(freqs[-1] - freqs[-2])), stop
     raise SystemExit(f"oscillator at Vlock still drifting after {stops[-1] * 1e9:.0f} ns")
 
 
@@ -502,7 +501,7 @@ def settle(corner, channel, length=2.0e-6):
     # band, Vlock and the running state at Vlock on the oscillator alone
     code = calibrated_band(corner, channel, frequency)
     vlock, kvco = oscillator_vlock(corner, code, channel, frequency)
-    _, drift, held_ns = settled_vlock(corner, code, vlock, cache[(code, round(vlock, 6))])
+    drift, held_ns = settled_vlock(corner, code, vlock, cache[(code, round(vlock, 6))][1])
     icp = pump_current(corner, vlock)
 
     # phase aim from the pump and phase detector alone
