@@ -23,9 +23,10 @@ TDIV = 8 / (DIVIDE_NOMINAL * FREF)
 # 10 ps keeps CI within its time on a slower machine and has not been compared with 4 ps yet.
 MAX_STEP = "10p"
 
-# Logic clock-to-output delay: mc's at the flow's slow corner (1.795 ns, ss_n40C_1v60,
-# derated), the latest of the outputs that act in a loop run
+# Logic clock-to-output delays at the flow's slow corner (ss_n40C_1v60, derated). Every output
+# takes 1.8 ns, above fdiv_l's 1.66 ns, and mc another 1.0 ns for its hold buffer (2.77 ns).
 LOGIC_DELAY = "1.8n"
+MC_EXTRA_DELAY = "1.0n"
 
 # The first reference edge, which releases the loop, comes this long after t = 0. The
 # oscillator starts from its running state, and in a held run at tt its period frequency was
@@ -72,14 +73,17 @@ def logic_lines(vdd, channel, code, force):
     inputs.update({f"band_in{3 - k}": b for k, b in enumerate(bits(code))})
     outputs = ["fdiv_l", "mc_l", "hold_l", "pump_en_l", "band3_l", "band2_l", "band1_l",
                "band0_l", "cal_done", "chan_error"] + [f"count{bit}" for bit in range(7, -1, -1)]
+    driven = ["mc_early" if node == "mc_l" else node for node in outputs]
     lines = [f"v{node} {node} 0 {vdd * value:g}" for node, value in inputs.items()]
     lines += [
         "aadc [ref_l divclk_l logic_en chan1 chan0 force band_in3 band_in2 band_in1 band_in0]",
         "+ [d_ref d_divclk d_en d_chan1 d_chan0 d_force d_band_in3 d_band_in2 d_band_in1 d_band_in0] adc",
         f".model adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         "alogic [d_ref d_divclk d_en d_chan1 d_chan0 d_force d_band_in3 d_band_in2 d_band_in1 d_band_in0]",
-        "+ [" + " ".join(f"d_{node}" for node in outputs) + "] logic",
+        "+ [" + " ".join(f"d_{node}" for node in driven) + "] logic",
         f'.model logic d_cosim simulation="{LOGIC}" delay={LOGIC_DELAY}',
+        "amc d_mc_early d_mc_l mc_delay",
+        f".model mc_delay d_buffer(rise_delay={MC_EXTRA_DELAY} fall_delay={MC_EXTRA_DELAY})",
         "adac [" + " ".join(f"d_{node}" for node in outputs) + "]",
         "+ [" + " ".join(outputs) + "] dac",
         f".model dac dac_bridge(out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p)",

@@ -18,6 +18,11 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# The hold repair's delay cell of choice, dlygate4sd3_1, adds 1.15 ns on mc at ss_n40C_1v60,
+# which leaves less than the set-up margin of mc's window, so the repair gave up on mc. Without
+# it the repair takes clkdlybuf4s50_1 (0.26 ns fast, 0.92 ns slow).
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
+
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 export TNS_END_PERCENT    = 100

@@ -30,10 +30,14 @@ module chortune_model (
   // clock-to-output of the synthesised logic
   always @(logic_out) delayed <= #(LOGIC_DELAY) logic_out;
 
+  // mc's hold buffer
+  logic mc_late;
+  always @(delayed[16]) mc_late <= #(MC_EXTRA_DELAY) delayed[16];
+
   assign cal_done = delayed[9];
 
   logicbuf buffers (
-    .fdiv_l(delayed[17]), .mc_l(delayed[16]), .hold_l(delayed[15]), .pump_en_l(delayed[14]),
+    .fdiv_l(delayed[17]), .mc_l(mc_late), .hold_l(delayed[15]), .pump_en_l(delayed[14]),
     .band_l(delayed[13:10]), .divclk,
     .fdiv, .mc, .hold, .pump_en, .band, .divclk_l
   );

@@ -9,15 +9,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-from loop_run import LOGIC_DELAY as LOOP_LOGIC_DELAY, Corner, child_cpu  # noqa: E402,F401
+from loop_run import LOGIC_DELAY as LOOP_LOGIC_DELAY  # noqa: E402
+from loop_run import MC_EXTRA_DELAY as LOOP_MC_EXTRA_DELAY  # noqa: E402
+from loop_run import Corner, child_cpu  # noqa: E402,F401
 from oscillator import oscillator  # noqa: E402
 
 FREF = 26e6
 TREF = 1 / FREF
 CHANNELS = (2418e6, 2444e6, 2470e6)
 
-# Logic clock-to-output delay, the loop runs' own
+# Logic clock-to-output delays, the loop runs' own
 LOGIC_DELAY = float(LOOP_LOGIC_DELAY.removesuffix("n")) * 1e-9
+MC_EXTRA_DELAY = float(LOOP_MC_EXTRA_DELAY.removesuffix("n")) * 1e-9
 # buf_2 and buf_4 between the logic and the analog blocks, and the retiming flop's
 # clock-to-output, from the sky130_fd_sc_hd tt Liberty at light loads
 BUFFER_DELAY = 0.1e-9
@@ -392,8 +395,8 @@ SCALARS = {
     "VDD": "real", "CHARGE_VCTRL": "real", "OVERLAP": "real", "PUMP_STEP": "real",
     "RZ": "real", "CZ": "real", "CP": "real", "HOLD_VOLTAGE": "real",
     "HOLD_RESISTANCE": "real", "PRESCALER_DELAY": "real", "MC_LATCH": "int",
-    "LOGIC_DELAY": "real", "BUFFER_DELAY": "real", "RETIME_DELAY": "real",
-    "STARTUP_TIME": "real", "VARACTOR_SHARE": "real", "VARACTOR_TAU": "real",
+    "LOGIC_DELAY": "real", "MC_EXTRA_DELAY": "real", "BUFFER_DELAY": "real",
+    "RETIME_DELAY": "real", "STARTUP_TIME": "real", "VARACTOR_SHARE": "real", "VARACTOR_TAU": "real",
 }
 TABLES = ("VCTRL", "FREQUENCY", "PUMP_VCTRL", "IUP", "IDN", "CHARGE_SKEW", "CHARGE")
 
@@ -436,7 +439,8 @@ def write_package(folder, values):
 def fixed_values():
     """Values that no run of this bench measures."""
     return {"PUMP_STEP": PUMP_STEP, "MC_LATCH": MC_LATCH, "LOGIC_DELAY": LOGIC_DELAY,
-            "BUFFER_DELAY": BUFFER_DELAY, "RETIME_DELAY": RETIME_DELAY}
+            "MC_EXTRA_DELAY": MC_EXTRA_DELAY, "BUFFER_DELAY": BUFFER_DELAY,
+            "RETIME_DELAY": RETIME_DELAY}
 
 
 # Varactor lag

@@ -41,28 +41,29 @@ derated), so the port must switch between 0.715 and 3.102 ns after `i[8]`.
 
 ## Results
 
-From `python3 flow/run.py` with the window above, run twice from scratch with the same figures,
-10 to 17 minutes each on two threads on a loaded machine.
+From `python3 flow/run.py` with the window above (2026-12-21, 8 minutes on two threads).
 
 | Figure | Value | Where |
 |---|---|---|
 | violations | 0 | no DRC, antenna or unrouted net |
-| setup_slack_ns | 0.086 | ss_n40C_1v60, `counter.cycle` |
-| hold_slack_ns | -0.211 | ff_n40C_1v95, mc at `o[16]` |
-| cells | 276 | less fill and tap cells |
-| area_um2 | 2758.9 | those cells |
+| setup_slack_ns | 0.149 | ss_n40C_1v60, `counter.count` |
+| hold_slack_ns | 0.105 | ff_n40C_1v95, `search.code` from `i[1]` |
+| cells | 274 | less fill and tap cells |
+| area_um2 | 2712.6 | those cells |
 
 Clock to output, with routed parasitics and the derate:
 
 | Output | Slow, worst of the two ss | Fast, least of the two ff |
 |---|---|---|
-| fdiv_l | 1.646 ns | 0.447 ns |
-| mc | 1.797 ns | 0.504 ns |
-| hold | 4.505 ns | 0.621 ns |
-| pump_en | 1.998 ns | 0.585 ns |
+| fdiv_l | 1.660 ns | 0.451 ns |
+| mc | 2.771 ns | 0.831 ns |
+| hold | 4.579 ns | 0.667 ns |
+| pump_en | 2.159 ns | 0.634 ns |
 
-hold is slower than the other outputs because it is decoded from the one-hot state through a
-nor4_1. The d_cosim bridges can take the slow column in place of the 1.5 ns estimate.
+mc now passes a clkdlybuf4s50_1 from the hold repair, so it lies 0.116 ns inside the window's
+early end at ff_n40C_1v95 and 0.33 ns inside its late end at ss_n40C_1v60. hold is slower than
+the other outputs because it is decoded from the one-hot state through a nor4_1. The loop runs
+and the model take 1.8 ns for every output and 1.0 ns more for mc (2.8 ns).
 
 ## Reset test
 
@@ -102,26 +103,21 @@ annotated.
 and detailed routing spent 90 s on one met2 spacing error at 40% utilization. With two threads,
 30% utilization and a placement density of 0.5 the flow takes 5 to 6 minutes.
 
-## Open: mc against the prescaler window
-
-mc leaves the port 0.21 ns before the window's early end at ff_n40C_1v95 (0.504 ns against
-0.715 ns), while its late end has 1.3 ns to spare at ss_n40C_1v60. We have made two attempts:
+**Hold on mc.** mc left its port 0.504 ns after divclk at ff_n40C_1v95, ahead of the window's
+early end. It took three attempts:
 
 1. The window taken at 2.2 and 2.86 GHz, the ends of the tuning range (0.83 to 2.585 ns at the
-   port): hold slack -0.328 ns, and the flow inserted no hold buffer on mc, since 0.33 ns more
-   at the fast corner would cost more than 1 ns at the slow one, which the window did not have.
-2. The window taken near the channels, above: hold slack -0.211 ns. The post-CTS repair put two
-   buffers on mc and stopped at -0.193 ns with "unable to repair all hold checks within margin",
-   and a hold margin of 0.05 ns in place of 0.1 ns gave the same -0.210 ns. A trial with the
-   window from the earlier bench at 2.4 and 2.5 GHz (0.716 to 3.139 ns at the port) did pass
-   (+0.108 ns, mc 0.824 to 2.875 ns), so the repair's outcome turns on a few tens of
-   picoseconds of window.
-
-The next attempt is a delay of our own in `logicbuf`'s mc path ahead of its buf_2. By the
-Liberty tables (5 fF, derated), a dlygate4sd2_1 and a clkdlybuf4s15_1 in series give 0.31 ns at
-ff_n40C_1v95 and 1.09 ns at ss_n40C_1v60, which would leave 0.10 ns at the early end and 0.21 ns
-at the late end. It changes the loop runs' mc path, so it waits for a whole run of the
-configuration.
+   port): hold slack -0.328 ns, and the flow inserted no hold buffer on mc.
+2. The window taken near the channels, as above: hold slack -0.211 ns. The post-CTS repair
+   stopped with "unable to repair all hold checks within margin", and a hold margin of 0.05 ns
+   gave the same -0.210 ns.
+3. The repair's own log and a rerun of `repair_timing -hold` on the post-CTS database showed
+   the cause. Its delay cell of choice, dlygate4sd3_1, adds 0.36 ns at ff_n40C_1v95 but 1.15 ns
+   at ss_n40C_1v60, which would leave mc 0.095 ns inside its late end, under the 0.1 ns set-up
+   margin, so the repair inserted nothing. With `-allow_setup_violations` it inserted that cell
+   and met hold by 0.159 ns. `flow/config.mk` now takes dlygate4sd3_1 out of the repair's
+   cells, and it inserts a clkdlybuf4s50_1 (0.26 ns fast, 0.92 ns slow) instead. The hold slack
+   is +0.105 ns and the set-up slack +0.149 ns.
 
 ## Not run
 

@@ -59,7 +59,7 @@ committed.
 | PRESCALER_DELAY | `model/prescaler_delay.sp`, oscillator, prescaler and cml2cmos | tank edge before the clocking input edge to divclk |
 | RZ, CZ, CP | `model/filter_loads.sp`, AC of the filter with the oscillator, idle pump and OTA on Vctrl | Cp at 100 MHz, Cz and Rz from what remains in series |
 | HOLD_VOLTAGE, HOLD_RESISTANCE | `model/hold_filter.sp`, vhold on the filter | tap and time constant of Vz charging from zero, over the filter's own capacitance |
-| LOGIC_DELAY, BUFFER_DELAY, RETIME_DELAY, MC_LATCH | fixed | 1.8 ns, mc's clock-to-output at the flow's slow corner, 0.1 and 0.3 ns from the tt Liberty, three input cycles from the prescaler's hold latch |
+| LOGIC_DELAY, MC_EXTRA_DELAY, BUFFER_DELAY, RETIME_DELAY, MC_LATCH | fixed | 1.8 ns for every logic output and 1.0 ns more for mc, above the flow's slow-corner clock-to-output (1.66 ns for fdiv_l, 2.77 ns for mc), 0.1 and 0.3 ns from the tt Liberty, three input cycles from the prescaler's hold latch |
 
 The charge function (`parameters.pump_charge`) is the one place that names the pump's deck.
 
