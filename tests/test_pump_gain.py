@@ -1,8 +1,14 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import measure
 
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 PERIOD = 1 / 26e6
 VDD = 1.8
 
@@ -109,3 +115,22 @@ def test_gain_from_both_passes(tmp_path):
 def test_missing_pass_fails(tmp_path):
     with pytest.raises((measure.MeasureError, OSError)):
         measure.pump_gain(tmp_path, VDD)
+
+
+def test_post_prints_the_gain(tmp_path):
+    test_gain_from_both_passes(tmp_path)
+    post = subprocess.run([sys.executable, str(BENCHES / "pump.py")], capture_output=True,
+                          text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path),
+                                          "SIGNOFF_VDD": str(VDD)})
+    assert post.returncode == 0
+    figures = dict(line.split(" = ") for line in post.stdout.splitlines())
+    assert float(figures["gain_ratio"]) == pytest.approx(1.2, rel=0.02)
+    assert float(figures["offset_ps"]) == pytest.approx(-133, abs=2)
+
+
+def test_post_without_a_record_fails(tmp_path):
+    post = subprocess.run([sys.executable, str(BENCHES / "pump.py")], capture_output=True,
+                          text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path),
+                                          "SIGNOFF_VDD": str(VDD)})
+    assert post.returncode != 0
+    assert "gain_ratio" not in post.stdout
