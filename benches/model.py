@@ -73,6 +73,18 @@ def worst(results, key):
     return max(results, key=lambda result: result[key])
 
 
+def phase_spread(results):
+    """The largest spread of lock time over the start phases of one channel, and its channel."""
+    spreads = {}
+    for result in results:
+        low, high = spreads.get(result["channel"], (result["lock"], result["lock"]))
+        spreads[result["channel"]] = (min(low, result["lock"]), max(high, result["lock"]))
+    if not spreads:
+        raise measure.MeasureError("no power-up to compare")
+    channel = max(spreads, key=lambda key: spreads[key][1] - spreads[key][0])
+    return spreads[channel][1] - spreads[channel][0], channel
+
+
 def power_ups(folder):
     """Every channel at every phase: search and lock times, and the spur at 2444 MHz."""
     executable = simulate.compile_model(folder, "powerup_tb")
@@ -115,6 +127,7 @@ def main():
     search = worst(results, "search")
     lock = worst(results, "lock")
     spur = worst([result for result in results if "spur" in result], "spur")
+    spread, spread_channel = phase_spread(results)
     frequencies = np.array(values["FREQUENCY"]).reshape(16, -1)
     kvco = np.diff(frequencies, axis=1) / np.diff(values["VCTRL"])
     pump_at_lock = np.interp(lock_point["vlock"], values["PUMP_VCTRL"],
@@ -125,6 +138,8 @@ def main():
         "lock_us": lock["lock"] * 1e6,
         "lock_channel_mhz": lock["channel"] / 1e6,
         "lock_phase": lock["phase"],
+        "lock_spread_us": spread * 1e6,
+        "lock_spread_channel_mhz": spread_channel / 1e6,
         "spur_dbc": spur["spur"],
         "ripple_uv": spur["ripple"] * 1e6,
         "kvco_lock_mhz_v": spur["kvco"] / 1e6,

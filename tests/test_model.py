@@ -313,3 +313,20 @@ def test_worst_run_in_both_orders(order):
     results = [{"lock": 5e-6, "phase": 0}, {"lock": 7e-6, "phase": 1},
                {"lock": 6e-6, "phase": 2}][::order]
     assert model_bench.worst(results, "lock")["phase"] == 1
+
+
+def test_lock_spread_over_phases():
+    results = [{"channel": 2418e6, "lock": 6.0e-6}, {"channel": 2418e6, "lock": 6.5e-6},
+               {"channel": 2470e6, "lock": 7.5e-6}, {"channel": 2470e6, "lock": 6.3e-6},
+               {"channel": 2444e6, "lock": 7.9e-6}]
+    spread, channel = model_bench.phase_spread(results)
+    assert spread == pytest.approx(1.2e-6)
+    assert channel == 2470e6
+    spread, channel = model_bench.phase_spread(results[::-1])
+    assert spread == pytest.approx(1.2e-6)
+    assert channel == 2470e6
+
+
+def test_lock_spread_needs_a_power_up():
+    with pytest.raises(measure.MeasureError):
+        model_bench.phase_spread([])

@@ -46,9 +46,9 @@ The phase detector drives each pump switch through a cross-coupled nor2 or nand2
 own, so an output switch turns on before its dummy turns off, and the dummy turns back on
 before the output switch turns off. A delay cell in the reset path stretches the overlap to
 about 2.5 times the dummy gate's crossing (`doc/notes/pfd-switch-drive.md`). Near lock the pump
-then delivers 0.87 to 0.99 times its DC current a second of skew into a held Vctrl
-(`benches/pump.sp`, run by the loop bench), and the loop bench takes its phase margin with that
-gain. Into the loop filter and the varactors it delivers about 0.8 times (tt), and the settle
+then delivers 0.87 to 0.99 times its DC current a second of skew into a held Vctrl (the pump
+bench, `benches/pump.sp`), and the loop bench runs the same deck and takes its phase margin
+with that gain. Into the loop filter and the varactors it delivers about 0.8 times (tt), and the settle
 bench and the model take their charge tables from block runs on that load
 (`benches/pump_charge.sp`, `doc/notes/model.md`).
 

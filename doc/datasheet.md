@@ -160,8 +160,9 @@ Every figure here comes from simulation with the kit's models. What has not been
 - The phase noise is a Leeson estimate from .noise, and the reference spur an estimate from the
   model's Vctrl ripple. The model has no noise. Reference jitter, supply noise and substrate
   coupling are not simulated.
-- The flow reports mc 0.21 ns early against the prescaler's window at its fast corner
-  (`signoff/pending`), so the modulus change at ff is not shown to fall where the prescaler
-  bench measured it to be safe.
+- The whole-loop runs and the model give every logic output the flow's slow-corner delay (mc
+  2.8 ns, the rest 1.8 ns) at every corner. The flow shows mc inside the prescaler's window at
+  its slow and fast Liberty corners, and the prescaler bench measures that window at each
+  transistor corner.
 - The prescaler bench drives the prescaler from an ideal sine of 0.4 V through 200 ohm, more
   than the VCO buffer gives (0.25 to 0.31 V). The whole-loop runs use the real buffer.
