@@ -90,3 +90,30 @@ been made, so the half-count bias of the keep rule is not shown on transistors h
 
 The datasheet plots this record beside the model's power-up at tt and 2470 MHz
 (`make plots ... POWERUP=...`).
+
+## Release phase
+
+The release crosses into divclk, so the first fdiv edge after the search can land anywhere in
+one divclk period against the reference, and at 2470 MHz on transistors the first periods
+pumped the wrong way. The model bench starts each power-up at eight phases of the VCO across
+one divclk period, which moves the release (and the count windows) through every phase. Lock
+times after en, with the final band code after the slash, from `signoff sim` of the model bench
+at each corner (commit d59da73, read from the run folders' records with
+`model/simulate.lock_time`):
+
+| Corner | 2418 MHz | 2444 MHz | 2470 MHz |
+|---|---|---|---|
+| tt | 6.26 to 6.41/8, 6.81 to 6.97/7 | 6.57 to 6.91/6 | 5.70 to 6.46/5, 7.02 to 7.08/4 |
+| ss_cold | 6.78 to 7.26/3 | 7.73/1, 6.61 to 7.18/2 | 7.76 to 7.87/0, 5.88 to 6.82/1 |
+| ss_hot | 7.35 to 7.75/3 | 7.18 to 7.66/2 | 8.26 to 8.32/0, 6.66 to 7.35/1 |
+| ff_hot | 5.85 to 6.09/14, 6.04 to 6.17/13 | 5.67 to 6.19/12 | 6.02 to 6.35/10 |
+
+Within one band the lock time rises by 50 to 100 ns for each phase step and drops back once a
+step moves the release past a divclk edge. The spread within a band is 0.06 to 0.57 us, and
+0.69 to 0.94 us in one band at 2470 MHz (band 5 at tt, band 1 at the slow corners). A detector that starts on a known phase would save at most that much. At the
+slow corners the largest spread is 0.94 us (ss_cold) and 0.69 us (ss_hot) against 0.76 us at
+tt, so the lag costs little more there. The larger differences between phases (up to 2 us) come
+from the band, since the count window's phase moves a count by one and the keep rule then
+picks the neighbouring code. The worst case, 8.32 us at ss_hot on 2470 MHz in band 0, lies 1.7
+us inside the 10 us limit, so we start the detector on the released edge as it falls and do
+not add a phase-aligned release.
