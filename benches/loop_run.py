@@ -18,9 +18,9 @@ TREF = 1 / FREF
 CHANNELS = {2418e6: 0, 2444e6: 1, 2470e6: 2}
 DIVIDE_NOMINAL = 94
 TDIV = 8 / (DIVIDE_NOMINAL * FREF)
-# An 8 ps limit moved settle_us and error_khz by less than one reference period and 10 kHz
-# against 4 ps at tt (README, time step), when Vlock and the start are found at the same step.
-# 10 ps keeps CI within its time on a slower machine and has not been compared with 4 ps yet.
+# A 10 ps limit moved settle_us by 14 ns and error_khz by 5.7 kHz against 4 ps at tt (README,
+# time step), when Vlock and the start are found at the same step. At 15 and 20 ps the loop
+# locks too far from the oscillator's own Vlock for the start check.
 MAX_STEP = "10p"
 
 # Logic clock-to-output delays at the flow's slow corner (ss_n40C_1v60, derated). Every output

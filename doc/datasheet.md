@@ -57,22 +57,21 @@ process.
 ## Results
 
 Worst figure over the four corners unless a corner is named, from the CI run of 2026-12-21 on
-commit acb342f (10 ps step in the whole-loop runs). The settle run at ff_hot stopped there on
-its own start check, and its figures come from a `signoff sim` run of the next commit, which
-only widened that check (README). Source: X is transistors with the extracted pump and OTA, S
-is schematic transistors, M the real-number model.
+commit a2a1c1d (10 ps step in the whole-loop runs), which ended `SIGNOFF PASS`. Source: X is
+transistors with the extracted pump and OTA, S is schematic transistors, M the real-number
+model.
 
 | Quantity | Limit | Figure | Source |
 |---|---|---|---|
-| Settling to 100 kHz at 2444 MHz from a 60 mV start | 1.5 us | 0.873 us (ss_cold) | X |
-| Locked error at 2444 MHz, 1.5 to 2 us | 100 kHz | 4.88 kHz (ss_hot) | X |
-| Locked error at 2418 and 2470 MHz, tt | 100 kHz | 2.11 kHz (2418 MHz) | X |
+| Settling to 100 kHz at 2444 MHz from a 60 mV start | 1.5 us | 0.850 us (ss_cold) | X |
+| Locked error at 2444 MHz, 1.5 to 2 us | 100 kHz | 4.68 kHz (ss_hot) | X |
+| Locked error at 2418 and 2470 MHz, tt | 100 kHz | 2.40 kHz (2418 MHz) | X |
 | Power, locked at 2444 MHz, tt | 24 mW | 13.5 mW | X |
 | Last search step, code error | 1 code | 1 (ss_cold) | S |
 | Last search step, time | 0.8 us | 0.731 us | S |
 | Band search after power-up, every channel | 3.5 us | 3.21 us | M |
 | Lock within 100 kHz after power-up, every channel | 10 us | 8.32 us (ss_hot) | M |
-| Model settling against the transistors, tt | 15 % | 10.6 % | M, X |
+| Model settling against the transistors, tt | 15 % | 13.0 % | M, X |
 | Reference spur (stretch, estimate) | -55 dBc | -50.6 dBc (ss_cold), not met | M |
 | Channel inside a band, margin | 0 MHz | 33.0 MHz (ss_cold) | S |
 | Band overlap | 30 % of a step | 288 % (ss_cold) | S |
@@ -84,15 +83,14 @@ is schematic transistors, M the real-number model.
 | Largest voltage on a 1.8 V device of the oscillator | 1.98 V | 1.851 V (ss_cold) | S |
 | Phase detector reset overlap | 0.2 ns | 0.553 ns (ff_hot) | X |
 | Logic: reset test, self-checking bench | 0 | 0 unknown outputs, 0 failures | RTL |
-| Logic in the stock flow: violations, set-up slack | 0 | 0, 0.086 ns | flow |
-| Logic in the stock flow: hold slack | 0 ns | -0.211 ns (mc, ff_n40C_1v95), not met | flow |
+| Logic in the stock flow: violations, set-up slack | 0 | 0, 0.149 ns | flow |
+| Logic in the stock flow: hold slack | 0 ns | 0.105 ns | flow |
 | Power-up on transistors, tt, 2470 MHz (not gated) | 3.5 us, 10 us | search 3.20 us, lock 6.31 us | X |
 
 ## Curves
 
-Settling at the four corners (CI run; at ff_hot the record whose start check stopped the run,
-which the widened check does not change), and the model's power-up at tt after the search (CI
-run's model bench):
+Settling at the four corners and the model's power-up at tt after the search, from the CI run
+above:
 
 ![settling](plots/datasheet_settling.png)
 ![model power-up](plots/datasheet_model_powerup.png)
@@ -105,7 +103,7 @@ from 6.38 us (`doc/notes/powerup.md`). The two lock times are reported here and 
 ![power-up on transistors and in the model](plots/datasheet_powerup.png)
 
 Frequency against Vctrl for every band at tt, phase margin of every band with the pump's gain
-near lock, and pump mismatch over Vctrl at the four corners (`signoff sim` runs):
+near lock, and pump mismatch over Vctrl at the four corners, from the same CI run:
 
 ![bands](plots/datasheet_bands.png)
 ![phase margin](plots/datasheet_phase_margin.png)
