@@ -117,11 +117,15 @@ def test_missing_pass_fails(tmp_path):
         measure.pump_gain(tmp_path, VDD)
 
 
+def run_post(folder):
+    return subprocess.run([sys.executable, str(BENCHES / "pump.py")], capture_output=True,
+                          text=True, env={**os.environ, "SIGNOFF_DIR": str(folder),
+                                          "SIGNOFF_VDD": str(VDD)})
+
+
 def test_post_prints_the_gain(tmp_path):
     test_gain_from_both_passes(tmp_path)
-    post = subprocess.run([sys.executable, str(BENCHES / "pump.py")], capture_output=True,
-                          text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path),
-                                          "SIGNOFF_VDD": str(VDD)})
+    post = run_post(tmp_path)
     assert post.returncode == 0
     figures = dict(line.split(" = ") for line in post.stdout.splitlines())
     assert float(figures["gain_ratio"]) == pytest.approx(1.2, rel=0.02)
@@ -129,8 +133,6 @@ def test_post_prints_the_gain(tmp_path):
 
 
 def test_post_without_a_record_fails(tmp_path):
-    post = subprocess.run([sys.executable, str(BENCHES / "pump.py")], capture_output=True,
-                          text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path),
-                                          "SIGNOFF_VDD": str(VDD)})
+    post = run_post(tmp_path)
     assert post.returncode != 0
     assert "gain_ratio" not in post.stdout
