@@ -459,7 +459,22 @@ def first_edges(data, vdd):
     return ref_edges, fdiv_edges
 
 
-def start_state(data, vdd):
+# Both filter nodes start this far from the oscillator's own Vlock, on the side that the model
+# finds slower. The loop locks up to a few mV from that Vlock, so against the loop's own locked
+# value the start lies within 57 to 63 mV, which the bench checks after the run.
+START = 0.0585
+SIDES = (1, -1)
+
+# The bench's holds open as the logic releases the pump, its clock-to-output delay after the
+# first reference edge
+RELEASE_DELAY = float(LOGIC_DELAY.removesuffix("n")) * 1e-9
+
+# A start run ends this long after the first compared reference edge, on a 10 ps grid, since
+# three runs stopped with a time step too small exactly at an unrounded stop
+START_TAIL = 4e-9
+
+
+def held_start(data, vdd):
     """Control node, stored node and fdiv-to-ref offset at the first compared edge."""
     ref_edges, fdiv_edges = first_edges(data, vdd)
     edge = ref_edges[1]
@@ -471,45 +486,54 @@ def start_state(data, vdd):
             float(fdiv_edges[0] - edge))
 
 
-# In the first start runs of the CI of 2026-12-20 the control node fell by 3.3 to 4.8 mV in
-# the nanosecond after its release, so the first try starts that much higher.
-START_FALL = 0.0042
+def aligned_start(corner, code, channel, vlock, side, state, delay, aim, tries=5):
+    """Held voltages and reference delay that put both nodes 58.5 mV from vlock on 'side' at
+    the first compared edge, and the first fdiv edge 'aim' after that edge.
 
-
-def aligned_start(corner, code, channel, vlock, state, delay, target_phase, offset=0.0585,
-                  tries=4):
-    """Held voltages and reference phase that give the wanted state at the first compared edge.
-
-    The release crosses into divclk, so the first fdiv edge lands anywhere in one divclk
-    period. Moving the reference moves the compared edge one for one until the release edge
-    passes a divclk edge, where the offset jumps by one divclk period. The held voltages are
-    corrected by what the previous try missed, since the control node drifts in the last
-    nanosecond after its release.
+    The release crosses into divclk, so the first fdiv edge lands within one divclk period that
+    depends on where the release falls against divclk. Moving the reference moves the compared
+    edge one for one until the release passes a divclk edge, where the offset jumps by a divclk
+    period. An aim past the end of that window is met by a jump; the end then lies between the
+    last two tries, and the aim is moved to the middle of them, until a try lands on it. The
+    held voltages are corrected by what the previous try missed, since both nodes move a little
+    between the release and the compared edge.
     """
-    vctrl0, vz0 = vlock + offset + START_FALL, vlock
+    target = vlock + side * START
+    vctrl0, vz0 = target, target
+    last = None
     for attempt in range(tries):
-        if not 0 <= delay <= 2 * TDIV:
-            delay = delay % TDIV
-        release = PRE + delay + TREF - 1e-9
-        # The first fdiv edge falls up to 2 ns after the first compared reference edge. Three
-        # runs stopped with a time step too small exactly at their stop of release + 5 ns, and
-        # ran once the stop was put on a 10 ps grid.
-        data = simulate(corner, f"start_{attempt}", code=code, stop=round(release + 5e-9, 11),
-                        vctrl=vctrl0, vz=vz0, mode="closed", channel=channel, delay=delay,
-                        state=state, release=release)
-        vctrl, vz, phase = start_state(data, corner.vdd)
-        miss = phase - target_phase
-        if abs(miss) < 40e-12 and not measure.check_start(vctrl, vz, vlock):
-            return delay, (vctrl0, vz0), attempt + 1
-        vctrl0 += vlock + offset - vctrl
-        vz0 += vlock - vz
-        delay += miss
+        if delay < 0 or delay > 2 * TDIV:
+            shift = TDIV * np.floor(delay / TDIV)
+            delay -= shift
+            last = None if last is None else (last[0] - shift, last[1])
+        start = PRE + delay
+        data = simulate(corner, f"start_{attempt}", code=code,
+                        stop=round(start + TREF + START_TAIL, 11), vctrl=vctrl0, vz=vz0,
+                        mode="closed", channel=channel, delay=delay, state=state,
+                        release=start + RELEASE_DELAY)
+        vctrl, vz, phase = held_start(data, corner.vdd)
+        jumped = last is not None and abs(phase - (last[1] - (delay - last[0]))) > TDIV / 2
+        if jumped:
+            end = last[1] - (delay - last[0])
+            aim = (last[1] + end) / 2
+            delay = (last[0] + delay) / 2
+        else:
+            last = (delay, phase)
+            miss = phase - aim
+            if abs(miss) < 40e-12 and not measure.check_start(vctrl, vz, vlock, side):
+                return delay, (vctrl0, vz0), aim, attempt + 1
+            delay += miss
+        vctrl0 += target - vctrl
+        vz0 += target - vz
     raise SystemExit(f"start not reached after {tries} runs: Vctrl {1e3 * (vctrl - vlock):.2f} mV, "
-                     f"Vz {1e3 * (vz - vlock):.2f} mV, phase {miss * 1e12:.0f} ps from its aim")
+                     f"Vz {1e3 * (vz - vlock):.2f} mV, first fdiv edge "
+                     f"{(phase - aim) * 1e12:.0f} ps from its aim")
 
 
 def settle(corner, channel, length=2.0e-6):
-    """Closed-loop run from the calibrated band with the control node 60 mV off lock."""
+    """Closed-loop run from the calibrated band, with both filter nodes at rest 60 mV from lock
+    and released by the logic, on the side and at the release phase that the model finds
+    slowest."""
     cpu_start = child_cpu()
     cache = {}
 
@@ -526,78 +550,107 @@ def settle(corner, channel, length=2.0e-6):
     drift, held_ns = settled_vlock(corner, code, vlock, cache[(code, round(vlock, 6))][1])
     icp = pump_current(corner, vlock)
 
-    # phase aim from the pump and phase detector alone
+    # the pump's charge against skew for the model, from the pump and phase detector alone
     locked = locked_skew(corner, vlock, icp)
 
-    # start 60 mV off, at the aim
-    high = vlock + 0.0585
-    state = running_start(corner, code, high, steady_state(corner, code, high))
-    delay, (vctrl0, vz0), alignments = aligned_start(corner, code, channel, vlock, state,
-                                                     0.5e-9, locked["aim"])
+    # the model's slowest start, over both sides and one divclk period of release phases
+    model = ModelLoop(corner, channel, code, vlock, kvco, icp, locked["runs"])
+    first_ref = PRE + 0.5e-9
+    worst, sweep = model.worst_start(first_ref, first_ref + RELEASE_DELAY, length)
+    side = worst["side"]
+
+    # the transistors from that start
+    held = vlock + side * START
+    state = running_start(corner, code, held, steady_state(corner, code, held))
+    delay, (vctrl0, vz0), aim, alignments = aligned_start(corner, code, channel, vlock, side,
+                                                          state, 0.5e-9, worst["phase"])
     start = PRE + delay
-    release = start + TREF - 1e-9
     aligned = child_cpu()
     data = simulate(corner, "settle", code=code, stop=start + length + TREF + 2e-9,
                     vctrl=vctrl0, vz=vz0, mode="closed", channel=channel, delay=delay,
-                    state=state, release=release)
+                    state=state, release=start + RELEASE_DELAY)
     finished = child_cpu()
 
-    # the start against the loop's own locked value, the stored node's mean at the end
-    final_vz = float(np.mean(data["v(vz)"][data["time"] >= start + length - 0.5e-6]))
-    vctrl, vz, phase = start_state(data, corner.vdd)
-    # The start is aimed 58.5 mV from the oscillator's own Vlock, and the loop locks up to a few
-    # mV away from it, so against the loop's locked value a start may also lie a little beyond
-    # 60 mV, which only makes the run harder.
-    problems = measure.check_start(vctrl, vz, final_vz, over=0.003)
-    if abs(phase - locked["aim"]) >= 50e-12:
-        problems.append(f"first edges {(phase - locked['aim']) * 1e12:.0f} ps from the aim")
+    # The start against the loop's own locked value: Vctrl's mean over the last 0.5 us less
+    # what the frequency still misses there over Kvco. Vz is no measure of it while the loop
+    # is off its channel, since the current through Rz then holds Vz away from Vctrl. A short
+    # run has no locked value, and checks its start against the oscillator's Vlock.
+    cycles = vco_cycles(data)
+    end = (data["time"] >= start + length - 0.5e-6) & (data["time"] <= start + length)
+    if length >= 2e-6:
+        locked_vctrl = measure.locked_voltage(
+            float(np.mean(data["v(vctrl)"][end])),
+            measure.mean_frequency(cycles, start + length - 0.5e-6, start + length), channel,
+            kvco)
+    vctrl, vz, phase = held_start(data, corner.vdd)
+    if length < 2e-6:
+        problems = measure.check_start(vctrl, vz, vlock, side)
+    else:
+        problems = measure.check_start(vctrl, vz, locked_vctrl, side, over=0.003)
+    if abs(phase - aim) >= 50e-12:
+        problems.append(f"first fdiv edge {(phase - aim) * 1e12:.0f} ps from its aim")
     if problems:
         raise SystemExit("settling start out of range: " + "; ".join(problems))
 
+    figures = {
+        "band_code": code,
+        "vlock_v": vlock,
+        "held_drift_khz": drift / 1e3,
+        "held_run_ns": held_ns * 1e9,
+        "kvco_mhz_v": kvco / 1e6,
+        "icp_ua": 1e6 * icp,
+        "start_side": side,
+        "start_phase_ps": 1e12 * phase,
+        "model_worst_phase_ps": 1e12 * worst["phase"],
+        "start_aim_ps": 1e12 * aim,
+        "alignment_runs": alignments,
+        "block_zero_ps": 1e12 * locked["aim"],
+        "block_charge_fc": 1e15 * locked["charge"],
+        "block_slope_ua": 1e6 * locked["slope"],
+        "block_runs": locked["runs"],
+        "model_worst_us": worst["settle"] * 1e6,
+    }
+    figures.update({f"model_sweep_{'above' if s > 0 else 'below'}_us": max(
+        case["settle"] for case in sweep if case["side"] == s) * 1e6 for s in SIDES})
+    if length < 2e-6:
+        # a short run checks the start only
+        figures.update({"start_vctrl_mv": 1e3 * (vctrl - vlock), "start_vz_mv": 1e3 * (vz - vlock),
+                        "preparation_cpu_min": (aligned - cpu_start) / 60})
+        return figures, data
+
     ref_edges, fdiv_edges = first_edges(data, corner.vdd)
     compared = ref_edges[1:]
-    cycles = vco_cycles(data)
     mids, freqs = measure.period_frequency(cycles, compared)
-    settled = measure.settling_time(mids, freqs, channel, 100e3, start + length)
+    settled = measure.settled_or_end(mids, freqs, channel, 100e3, start + length)
     mean = measure.mean_frequency(cycles, start + 1.5e-6, start + length)
     tail = (fdiv_edges > start + length - 0.5e-6) & (fdiv_edges < start + length)
     lock_phase = [fdiv - compared[np.argmin(np.abs(compared - fdiv))] for fdiv in fdiv_edges[tail]]
     if not lock_phase:
         raise SystemExit("no fdiv edge in the last 0.5 us")
-    figures = {
-        "band_code": code,
-        "vlock_v": vlock,
-        "locked_vz_v": final_vz,
-        "vlock_error_mv": 1e3 * (vlock - final_vz),
-        "held_drift_khz": drift / 1e3,
-        "held_run_ns": held_ns * 1e9,
-        "kvco_mhz_v": kvco / 1e6,
-        "start_vctrl_mv": 1e3 * (vctrl - final_vz),
-        "start_vz_mv": 1e3 * (vz - final_vz),
-        "start_phase_ps": 1e12 * phase,
-        "lock_phase_ps": 1e12 * float(np.mean(lock_phase)),
-        "start_offset_ps": 1e12 * (phase - float(np.mean(lock_phase))),
-        "offset_aim_ps": 1e12 * locked["aim"],
-        "aim_error_ps": 1e12 * (locked["aim"] - float(np.mean(lock_phase))),
-        "aim_charge_fc": 1e15 * locked["charge"],
-        "aim_slope_ua": 1e6 * locked["slope"],
-        "aim_runs": locked["runs"],
-        "icp_ua": 1e6 * icp,
-        "alignment_runs": alignments,
-        "settle_us": (settled - start) * 1e6,
+    # the phase of the last 0.5 us is the locked phase only where the loop has settled
+    if settled is not None:
+        figures.update({"lock_phase_ps": 1e12 * float(np.mean(lock_phase)),
+                        "start_offset_ps": 1e12 * (phase - float(np.mean(lock_phase)))})
+    figures.update({
+        "locked_vctrl_v": locked_vctrl,
+        "end_vz_v": float(np.mean(data["v(vz)"][end])),
+        "vlock_error_mv": 1e3 * (vlock - locked_vctrl),
+        "start_vctrl_mv": 1e3 * (vctrl - locked_vctrl),
+        "start_vz_mv": 1e3 * (vz - locked_vctrl),
+        "settled_in_record": int(settled is not None),
+        "settle_us": ((settled if settled is not None else start + length) - start) * 1e6,
         "error_khz": abs(mean - channel) / 1e3,
         "power_mw": 1e3 * measure.power(data["time"], data["i(vsup)"], corner.vdd,
                                         start + 1.5e-6, start + length),
         "preparation_cpu_min": (aligned - cpu_start) / 60,
         "main_cpu_min": (finished - aligned) / 60,
         "preparation_share_pct": 100 * (aligned - cpu_start) / (finished - aligned),
-    }
+    })
 
-    # The model from the same start, for the agreement row. A model that fails leaves that
-    # row without a value and must not take the transistors' own figures with it.
+    # The model from the transistors' own start, for the agreement row. A model that fails
+    # leaves the row without a value and must not take the transistors' own figures with it.
     try:
-        figures.update(model_agreement(corner, channel, code, vlock, kvco, icp, locked["runs"],
-                                       ref_edges[0], start, length, figures))
+        figures.update(model.agreement(ref_edges[0], start, length, figures))
     except (SystemExit, Exception) as error:
         print(f"model agreement not measured: {error}", file=sys.stderr, flush=True)
     return figures, data
@@ -609,78 +662,135 @@ def settle(corner, channel, length=2.0e-6):
 MODEL_OVERLAP = 0.72e-9
 MODEL_PRESCALER_DELAY = 0.42e-9
 
+# The model's release sweep: phases over one divclk period, each run long enough to read a
+# settling time well past the row's 1.5 us
+SWEEP_PHASES = 8
+SWEEP_LENGTH = 4e-6
 
-def model_agreement(corner, channel, code, vlock, kvco, icp, runs, first_ref, start, length,
-                    figures):
-    """Settling of the real-number model from the start that the transistors had at their
-    first compared edge, measured as the transistors' record is.
 
-    The model takes this bench's own figures: the oscillator as a line through the channel at
-    Vlock with the bench's Kvco, Icp, and the block runs' charge against skew, moved so that it
-    delivers nothing at the skew where the transistors locked. Two short runs add the filter
-    with the oscillator's load on Vctrl and the slow share of the varactors' response.
-    """
-    sys.path.insert(0, str(ROOT / "model"))
-    import parameters as model_parameters
-    import simulate as model_simulate
+class ModelLoop:
+    """The real-number model filled with this bench's own figures: the oscillator as a line
+    through the channel at Vlock with the bench's Kvco, Icp, and the block runs' charge against
+    skew. Two short runs add the filter with the oscillator's load on Vctrl and the slow share
+    of the varactors' response."""
 
-    points = []
-    for run in range(runs):
-        record = measure.read_wrdata(corner.folder / f"block_{run}.dat",
-                                     ["time", "i(vctrl)", "v(ref)", "v(fdiv)"])
-        points.append(measure.block_charge(record, corner.vdd, 2, TREF))
-    shift = (figures["lock_phase_ps"] - figures["offset_aim_ps"]) * 1e-12
-    table = []
-    for skew, charge in sorted(points):
-        if not table or skew - table[-1][0] > 2e-12:
-            table.append((skew + shift, charge))
-    if len(table) < 2:
-        raise SystemExit("model: fewer than two distinct block runs for the charge table")
+    def __init__(self, corner, channel, code, vlock, kvco, icp, runs):
+        sys.path.insert(0, str(ROOT / "model"))
+        import parameters
+        import simulate
 
-    rz, cz, cp = model_parameters.filter_loads(corner, vlock, code)
-    share, tau = model_parameters.varactor(corner, code, vlock)
-    voltages = [vlock - 0.3, vlock, vlock + 0.3]
-    values = model_parameters.fixed_values()
-    values.update({
-        "VDD": corner.vdd, "VCTRL": voltages,
-        "FREQUENCY": [channel + kvco * (v - vlock) for _ in range(16) for v in voltages],
-        "PUMP_VCTRL": [0.2, corner.vdd - 0.2], "IUP": [icp, icp], "IDN": [icp, icp],
-        "CHARGE_VCTRL": vlock, "CHARGE_SKEW": [skew for skew, _ in table],
-        "CHARGE": [charge for _, charge in table],
-        "RZ": rz, "CZ": cz, "CP": cp, "OVERLAP": MODEL_OVERLAP,
-        "PRESCALER_DELAY": MODEL_PRESCALER_DELAY,
-        "HOLD_VOLTAGE": corner.vdd / 2, "HOLD_RESISTANCE": 500.0, "STARTUP_TIME": 0.0,
-        "VARACTOR_SHARE": share, "VARACTOR_TAU": tau,
-    })
-    # The held Vctrl is corrected once, so that its mean over the 2 ns before the first
-    # compared edge is the transistors' start, read as they read it.
-    target = vlock + figures["start_vctrl_mv"] / 1e3
-    held = target
-    try:
-        for _ in range(2):
-            record = model_simulate.settle_run(
-                corner.folder / "model", values, code, channel, first_ref,
-                held_until=start + TREF - 1e-9, vctrl=held,
-                vz=vlock + figures["start_vz_mv"] / 1e3,
-                start_phase=figures["start_phase_ps"] / 1e12, stop=start + length + TREF + 2e-9)
-            time, control = record["ripple"].T
-            near = (time >= record["ref"][1] - 2e-9) & (time < record["ref"][1])
-            if near.sum() < 10:
-                raise measure.MeasureError("too few Vctrl points before the first compared edge")
-            started = float(np.mean(control[near]))
-            held += target - started
-        mids, freqs = measure.period_frequency(record["vco"], record["ref"][1:])
-        settled = measure.settling_time(mids, freqs, channel, 100e3, start + length)
-    except measure.MeasureError as error:
-        raise SystemExit(f"model: {error}") from None
-    model_us = (settled - start) * 1e6
-    return {"model_settle_us": model_us,
-            "model_error_pct": 100 * abs(model_us - figures["settle_us"]) / figures["settle_us"],
-            "model_start_vctrl_mv": 1e3 * (started - vlock),
-            "model_start_phase_ps": 1e12 * (record["fdiv"][0] - record["ref"][1]),
-            "model_cp_pf": cp * 1e12,
-            "model_varactor_share": share,
-            "model_varactor_tau_ns": tau * 1e9}
+        self.simulate = simulate
+        self.parameters = parameters
+        self.corner, self.channel, self.code, self.vlock = corner, channel, code, vlock
+        self.folder = corner.folder / "model"
+        self.points = []
+        for run in range(runs):
+            record = measure.read_wrdata(corner.folder / f"block_{run}.dat",
+                                         ["time", "i(vctrl)", "v(ref)", "v(fdiv)"])
+            self.points.append(measure.block_charge(record, corner.vdd, 2, TREF))
+        rz, cz, cp = parameters.filter_loads(corner, vlock, code)
+        share, tau = parameters.varactor(corner, code, vlock)
+        self.cp = cp
+        self.share, self.tau = share, tau
+        voltages = [vlock - 0.3, vlock, vlock + 0.3]
+        self.values = parameters.fixed_values()
+        self.values.update({
+            "VDD": corner.vdd, "VCTRL": voltages,
+            "FREQUENCY": [channel + kvco * (v - vlock) for _ in range(16) for v in voltages],
+            "PUMP_VCTRL": [0.2, corner.vdd - 0.2], "IUP": [icp, icp], "IDN": [icp, icp],
+            "CHARGE_VCTRL": vlock,
+            "RZ": rz, "CZ": cz, "CP": cp, "OVERLAP": MODEL_OVERLAP,
+            "PRESCALER_DELAY": MODEL_PRESCALER_DELAY,
+            "HOLD_VOLTAGE": corner.vdd / 2, "HOLD_RESISTANCE": 500.0, "STARTUP_TIME": 0.0,
+            "VARACTOR_SHARE": share, "VARACTOR_TAU": tau,
+        })
+        self.executable = None
+
+    def build(self, shift):
+        """The package with the charge table moved by 'shift', and the compiled testbench."""
+        import parameters
+
+        table = []
+        for skew, charge in sorted(self.points):
+            if not table or skew - table[-1][0] > 2e-12:
+                table.append((skew + shift, charge))
+        if len(table) < 2:
+            raise SystemExit("model: fewer than two distinct block runs for the charge table")
+        self.values.update({"CHARGE_SKEW": [skew for skew, _ in table],
+                            "CHARGE": [charge for _, charge in table]})
+        self.folder.mkdir(parents=True, exist_ok=True)
+        parameters.write_package(self.folder, self.values)
+        self.executable = self.simulate.compile_model(self.folder, "settle_tb")
+
+    def run(self, name, first_ref, release, vctrl, vz, start_delay, stop):
+        index = self.parameters.CHANNELS.index(self.channel)
+        return self.simulate.run_model(self.executable, self.folder, name, channel=index,
+                                       code=self.code, first_ref=first_ref, held_until=release,
+                                       vctrl=vctrl, vz=vz, start_delay=start_delay, stop=stop)
+
+    def worst_start(self, first_ref, release, length):
+        """Settling of both sides over SWEEP_PHASES release phases, and the slowest case."""
+        self.build(0.0)
+        cases = []
+        for side in SIDES:
+            for step in range(SWEEP_PHASES):
+                held = self.vlock + side * START
+                record = self.run(f"sweep_{'above' if side > 0 else 'below'}_{step}", first_ref,
+                                  release, held, held, 2e-9 + step * TDIV / SWEEP_PHASES,
+                                  first_ref + SWEEP_LENGTH + TREF)
+                if record["ref"].size < 2 or record["fdiv"].size < 1:
+                    raise SystemExit("model: no compared edge in a sweep run")
+                mids, freqs = measure.period_frequency(record["vco"], record["ref"][1:])
+                settled = measure.settled_or_end(mids, freqs, self.channel, 100e3,
+                                                 first_ref + SWEEP_LENGTH)
+                cases.append({"side": side, "phase": record["fdiv"][0] - record["ref"][1],
+                              "settle": (first_ref + SWEEP_LENGTH if settled is None else settled)
+                              - first_ref,
+                              "error": measure.tail_error(mids, freqs, self.channel,
+                                                          first_ref + length - 0.5e-6,
+                                                          first_ref + length)})
+        return measure.slowest(cases), cases
+
+    def agreement(self, first_ref, start, length, figures):
+        """Settling and locked error of the model from the start that the transistors had at
+        their first compared edge, measured as the transistors' record is. Where the
+        transistors settled, the charge table is moved so that it delivers nothing at the skew
+        where they locked. The model runs SWEEP_LENGTH, so that it gives a settling time where
+        the transistors have none in their record; the agreement figure needs both."""
+        self.build((figures["lock_phase_ps"] - figures["block_zero_ps"]) * 1e-12
+                   if "lock_phase_ps" in figures else 0.0)
+        try:
+            record = self.simulate.settle_run(
+                self.folder, self.values, self.code, self.channel, first_ref,
+                held_until=start + RELEASE_DELAY,
+                vctrl=self.vlock + figures["start_vctrl_mv"] / 1e3,
+                vz=self.vlock + figures["start_vz_mv"] / 1e3,
+                start_phase=figures["start_phase_ps"] / 1e12,
+                stop=start + SWEEP_LENGTH + TREF + 2e-9)
+            mids, freqs = measure.period_frequency(record["vco"], record["ref"][1:])
+            settled = measure.settled_or_end(mids, freqs, self.channel, 100e3,
+                                             start + SWEEP_LENGTH)
+            error = measure.tail_error(mids, freqs, self.channel, start + length - 0.5e-6,
+                                       start + length)
+        except measure.MeasureError as error:
+            raise SystemExit(f"model: {error}") from None
+        if settled is None:
+            raise SystemExit(f"model: still outside 100 kHz {SWEEP_LENGTH * 1e6:.0f} us after "
+                             "the start")
+        model_us = (settled - start) * 1e6
+        result = {"model_settle_us": model_us,
+                  "model_error_khz": error / 1e3,
+                  "model_start_phase_ps": 1e12 * (record["fdiv"][0] - record["ref"][1]),
+                  "model_cp_pf": self.cp * 1e12,
+                  "model_varactor_share": self.share,
+                  "model_varactor_tau_ns": self.tau * 1e9}
+        if figures["settled_in_record"]:
+            result["model_error_pct"] = (100 * abs(model_us - figures["settle_us"])
+                                         / figures["settle_us"])
+        else:
+            print("model agreement not measured: the transistors are still outside 100 kHz at "
+                  "the end of their record", file=sys.stderr, flush=True)
+        return result
 
 
 def plain_deck(corner, deck, name, simulated):

@@ -102,6 +102,46 @@ def settling_time(times, freqs, target, tolerance, until):
     return float(t0 + (t1 - t0) * (e0 - tolerance) / (e0 - e1))
 
 
+def settled_or_end(times, freqs, target, tolerance, until):
+    """settling_time, or None where the frequency is still outside the band at 'until'. A
+    record that ends early still fails."""
+    times = np.asarray(times, dtype=float)
+    error = np.abs(np.asarray(freqs, dtype=float) - target)
+    if times.size < 2 or times[-1] < until - (times[-1] - times[-2]):
+        end = times[-1] if times.size else 0.0
+        raise MeasureError(f"record ends at {end:.3e} s, before {until:.3e} s")
+    if not np.all(np.isfinite(error)):
+        raise MeasureError("a period frequency is not a number")
+    if error[times <= until][-1] > tolerance:
+        return None
+    return settling_time(times, freqs, target, tolerance, until)
+
+
+def tail_error(times, freqs, target, start, stop):
+    """Mean of the absolute frequency error over the periods centred from start to stop."""
+    times = np.asarray(times, dtype=float)
+    error = np.abs(np.asarray(freqs, dtype=float) - target)
+    keep = (times >= start) & (times <= stop)
+    if keep.sum() < 2 or not np.all(np.isfinite(error[keep])):
+        raise MeasureError(f"too few periods from {start:.3e} to {stop:.3e} s")
+    return float(np.mean(error[keep]))
+
+
+def slowest(cases):
+    """The case of the longest settling, and of the larger tail error where two are equal.
+    Each case is a dict with at least 'settle' and 'error'."""
+    if not cases:
+        raise MeasureError("no settling case to choose from")
+    for case in cases:
+        try:
+            numbers = [float(case["settle"]), float(case["error"])]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"settling case without a settle time and error: {case!r}") from None
+        if not np.all(np.isfinite(numbers)):
+            raise MeasureError(f"settling case with a value that is not a number: {case!r}")
+    return max(cases, key=lambda case: (case["settle"], case["error"]))
+
+
 def settled_from(freqs, limit):
     """First period from which the frequency moves by less than limit a period.
 
@@ -126,6 +166,18 @@ def mean_frequency(cycle_times, start, stop):
     return float((phase[1] - phase[0]) / (stop - start))
 
 
+def locked_voltage(vctrl, frequency, target, kvco):
+    """Control voltage at which the loop would sit on target, from its mean control voltage and
+    mean frequency over the same stretch and the oscillator's gain, so that a loop still off its
+    channel at the end of its record gives its locked value too."""
+    values = [vctrl, frequency, target, kvco]
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise MeasureError(f"locked voltage from values that are not numbers: {values!r}")
+    if kvco <= 0:
+        raise MeasureError(f"oscillator gain {kvco!r} is not positive")
+    return vctrl - (frequency - target) / kvco
+
+
 def secant(v1, f1, v2, f2, target):
     """Control voltage that gives the target frequency, from two points."""
     if f1 == f2:
@@ -133,18 +185,18 @@ def secant(v1, f1, v2, f2, target):
     return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
 
 
-def check_start(vctrl, vz, vlock, offset=0.060, over=0.0):
-    """Start of the settling record: vctrl from 3 mV under 'offset' to 'over' above it away
-    from vlock, vz within 2 mV of vlock."""
-    control = abs(vctrl - vlock)
-    stored = abs(vz - vlock)
-    problems = []
+def check_start(vctrl, vz, vlock, side, offset=0.060, over=0.0):
+    """Start of the settling record: both nodes on 'side' of vlock (+1 above, -1 below), each
+    from 3 mV under 'offset' to 'over' above it."""
+    if side not in (1, -1):
+        raise MeasureError(f"side {side!r} is neither 1 nor -1")
     low, high = offset - 0.003, offset + over
-    if not low <= control <= high:
-        problems.append(f"Vctrl is {control * 1e3:.2f} mV off, not {low * 1e3:.0f} to "
-                        f"{high * 1e3:.0f} mV")
-    if stored >= 0.002:
-        problems.append(f"Vz is {stored * 1e3:.2f} mV off, not under 2 mV")
+    problems = []
+    for name, value in (("Vctrl", vctrl), ("Vz", vz)):
+        away = side * (value - vlock)
+        if not low <= away <= high:
+            problems.append(f"{name} is {1e3 * (value - vlock):+.2f} mV from lock, not "
+                            f"{side * low * 1e3:+.0f} to {side * high * 1e3:+.0f} mV")
     return problems
 
 

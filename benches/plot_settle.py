@@ -28,24 +28,27 @@ def main():
     vctrl = [np.mean(data["v(vctrl)"][(data["time"] >= a) & (data["time"] < b)])
              for a, b in zip(edges[:-1], edges[1:])]
     start = released[0]
-    settled = measure.settling_time(mids, freqs, channel, 100e3, start + 2e-6)
+    settled = measure.settled_or_end(mids, freqs, channel, 100e3, start + 2e-6)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     top.plot((mids - start) * 1e6, (freqs - channel) / 1e3, marker=".")
     top.axhspan(-100, 100, color="0.85", label="within 100 kHz")
-    top.axvline((settled - start) * 1e6, color="tab:green",
-                label=f"settled at {(settled - start) * 1e6:.3f} us")
+    if settled is None:
+        top.plot([], [], " ", label="not within 100 kHz by 2 us")
+    else:
+        top.axvline((settled - start) * 1e6, color="tab:green",
+                    label=f"settled at {(settled - start) * 1e6:.3f} us")
     top.axvline(1.5, color="tab:red", linestyle="--", label="limit 1.5 us")
     top.legend(loc="upper right", fontsize=8)
     top.set_ylabel("f - channel (kHz)")
-    top.set_ylim(-2000, 2000)
+    top.set_ylim(-3000, 3000)
     top.grid(True)
     bottom.plot((mids - start) * 1e6, vctrl, marker=".")
     bottom.set_ylabel("mean Vctrl (V)")
     bottom.set_xlabel("time after the releasing reference edge (us)")
     bottom.grid(True)
-    top.set_title(f"Settling at {channel / 1e6:.0f} MHz, transistors at tt ({sys.argv[4]})",
-                  fontsize=10)
+    top.set_title(f"Settling at {channel / 1e6:.0f} MHz, Vctrl and Cz 60 mV from lock, tt "
+                  f"({sys.argv[4]})", fontsize=10)
     figure.tight_layout()
     figure.savefig(sys.argv[3])
 

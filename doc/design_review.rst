@@ -44,11 +44,11 @@ it. No limit was eased by any fix.
        of the 60 mV start remain.
      - blocker
      - With force_band the logic releases the counters and the phase detector on the first
-       reference edge after en. The settle bench holds Cp and Cz at their start voltages from
-       the bench until 1 ns before the first compared edge, so no charge is shared while the
-       pump waits, and checks the state at that edge.
-     - settle bench prints ``start_vctrl_mv`` and ``start_vz_mv`` and stops outside 57 to 60 mV
-       and 2 mV; ``tests/cases/start_vz_5mv.json``
+       reference edge after en. The settle bench holds Cp and Cz together at the start voltage
+       until the logic releases the pump, so the two share no charge, and checks both at the
+       first compared edge.
+     - settle bench prints ``start_vctrl_mv`` and ``start_vz_mv`` and stops unless both lie 57
+       to 63 mV from lock on one side; ``tests/cases/start_vz_at_lock.json``
    * - DR6
      - A few mV of error in Vlock moves settling by tens of percent, and a separate VCO run can
        be 150 ppm off from time-step error.
@@ -100,10 +100,10 @@ it. No limit was eased by any fix.
        to one divclk period. Each nanosecond of starting phase error outweighs the 60 mV start.
      - major
      - The first divider period is trimmed to N - 14 VCO cycles so the first edges meet on
-       average. The settle bench moves the reference phase until the first fdiv and
-       reference edges meet within 50 ps.
-     - settle bench prints ``start_offset_ps`` against the locked offset, a project row of
-       50 ps; logic testbench checks the first edge window
+       average. The settle bench runs the worst release phase that the model finds over one
+       divclk period, within 50 ps.
+     - settle bench prints ``start_phase_ps``, ``model_worst_phase_ps`` and
+       ``start_offset_ps``; logic testbench checks the first edge window
 
 Review of the first circuit
 ---------------------------
@@ -162,8 +162,8 @@ runs that followed.
        held runs meant little, and edge shape at the detector's inputs moves it by several fC.
        With ref through its own buffer and fdiv through a driver as weak as the retiming
        flop, the block came within 2.4 fC of the held loop at the same skew at every corner,
-       so the phase aim now comes from block runs alone.
-     - settle bench prints ``aim_error_ps``, the aim less the loop's own locked phase
+       so the model's charge table comes from block runs alone.
+     - settle bench prints ``block_zero_ps`` and ``lock_phase_ps``
    * - R3.6
      - A new user needed four commands, and ``make sim`` stopped after two hours with no result.
      - major
@@ -199,10 +199,9 @@ runs that followed.
      - A phase aim from a pump-and-PFD run that is 57 fC off the loop moves the start by about
        375 ps while the start check still passes.
      - major
-     - The aim came from held whole-netlist runs with the pump running until the block
-       agreed with them within 10 fC (R3.5). It now comes from the block, and the settle
-       bench compares it with the phase at which its own run locks.
-     - settle bench prints ``aim_error_ps``; the ``settle_start_phase`` row
+     - The start no longer aims at the locked phase: it takes the model's slowest release
+       phase (R4.12), and the block runs give the model its charge table.
+     - settle bench prints ``model_worst_phase_ps`` and ``start_phase_ps``
    * - R3.12
      - The model's settling from the nominal 60 mV start can differ from the transistors' by
        up to 15% for the start's own tolerance (2 mV on Cz).
@@ -236,7 +235,7 @@ runs that followed.
      - Up to five block runs, the second with three times Icp as its slope and the later
        ones with the secant through the two nearest zero charge, until one delivers under
        2 fC. The steep charge comes from the pump's own turn-on transient (R3.16).
-     - settle bench prints ``aim_runs``, ``aim_slope_ua`` and ``start_offset_ps``;
+     - settle bench prints ``block_runs``, ``block_slope_ua`` and ``block_charge_fc``;
        ``tests/test_locked_skew.py``
    * - R3.16
      - Near lock the pump and phase detector deliver 2.4 to 3.2 times the DC pump current a
@@ -350,3 +349,9 @@ from that reading, R4.6 to R4.9 from a second reading of the planned repairs.
        100 ps past the zero on the settling side (``doc/notes/model.md``). The start's aim
        moves from -126 to -148 ps at tt, where the loop locked at -142 ps.
      - settle bench ``model_error_pct`` and ``start_offset_ps``; model bench
+   * - R4.12
+     - The settle bench held Cz at lock and aimed at the locked phase. From Vctrl and Cz 60 mV
+       off, released by the logic, no corner settles by 2 us.
+     - blocker
+     - Bench starts there; unmet (``doc/notes/settle-start-at-rest.md``).
+     - settle bench ``settle_us``

@@ -74,18 +74,74 @@ def test_settling_takes_the_last_excursion():
 @pytest.mark.parametrize("case", sorted(CASES.glob("start_*.json")), ids=lambda p: p.stem)
 def test_start_check(case):
     data = json.loads(case.read_text())
-    problems = measure.check_start(data["vctrl"], data["vz"], data["vlock"])
+    problems = measure.check_start(data["vctrl"], data["vz"], data["vlock"], data["side"])
     assert (not problems) == data["passes"], problems
 
 
 def test_start_check_over_the_offset():
-    # 60.05 mV above the locked value, as at ff_hot in the CI run of 2026-12-21
-    assert measure.check_start(0.9, 0.83995, 0.83995)
-    assert not measure.check_start(0.9, 0.83995, 0.83995, over=0.003)
-    assert len(measure.check_start(0.9, 0.8365, 0.8365, over=0.003)) == 1
-    assert len(measure.check_start(0.8984, 0.8415, 0.8415, over=0.003)) == 1
-    assert not measure.check_start(0.8986, 0.8415, 0.8415, over=0.003)
-    assert len(measure.check_start(0.9, 0.845, 0.84, over=0.003)) == 1
+    # 60.05 mV above the locked value on both nodes, as the oscillator's own Vlock can leave it
+    assert measure.check_start(0.9, 0.9, 0.83995, 1)
+    assert not measure.check_start(0.9, 0.9, 0.83995, 1, over=0.003)
+    assert len(measure.check_start(0.9, 0.8984, 0.8415, 1, over=0.003)) == 1
+    assert len(measure.check_start(0.8984, 0.8984, 0.8415, 1, over=0.003)) == 2
+    assert not measure.check_start(0.7815, 0.7815, 0.8415, -1, over=0.003)
+    assert len(measure.check_start(0.7815, 0.7815, 0.8415, 1, over=0.003)) == 2
+    with pytest.raises(measure.MeasureError):
+        measure.check_start(0.9, 0.9, 0.84, 0)
+
+
+def test_settled_or_end():
+    tau = 0.2e-6
+    times = np.arange(0.5, 80) / 26e6
+    freqs = 2.444e9 + 10e6 * np.exp(-times / tau)
+    settled = measure.settled_or_end(times, freqs, 2.444e9, 100e3, 2e-6)
+    assert settled == pytest.approx(tau * math.log(100), rel=0.02)
+    # a slow tail still 0.6 MHz off at the end reads None, not a time
+    slow = 2.444e9 - 5e6 * np.exp(-times / 1e-6)
+    assert measure.settled_or_end(times, slow, 2.444e9, 100e3, 2e-6) is None
+    with pytest.raises(measure.MeasureError):
+        measure.settled_or_end(times[:30], freqs[:30], 2.444e9, 100e3, 2e-6)
+    garbled = freqs.copy()
+    garbled[40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.settled_or_end(times, garbled, 2.444e9, 100e3, 2e-6)
+
+
+def test_locked_voltage():
+    # 0.85 MHz below the channel at 0.8 V with 185 MHz/V: the lock lies 4.59 mV higher
+    below = measure.locked_voltage(0.8, 2.444e9 - 0.85e6, 2.444e9, 185e6)
+    assert below == pytest.approx(0.8 + 0.85e6 / 185e6, abs=1e-9)
+    above = measure.locked_voltage(0.8, 2.444e9 + 0.85e6, 2.444e9, 185e6)
+    assert above == pytest.approx(0.8 - 0.85e6 / 185e6, abs=1e-9)
+    # on the channel, Vctrl is the locked voltage
+    assert measure.locked_voltage(0.8, 2.444e9, 2.444e9, 185e6) == 0.8
+    for garbled in [(float("nan"), 2.444e9, 2.444e9, 185e6), (0.8, None, 2.444e9, 185e6),
+                    (0.8, 2.444e9, 2.444e9, 0.0), (0.8, 2.444e9, 2.444e9, -185e6)]:
+        with pytest.raises(measure.MeasureError):
+            measure.locked_voltage(*garbled)
+
+
+def test_tail_error():
+    times = np.arange(0.5, 80) / 26e6
+    freqs = np.where(times < 1.5e-6, 2.45e9, 2.444e9 - 40e3)
+    assert measure.tail_error(times, freqs, 2.444e9, 1.5e-6, 2e-6) == pytest.approx(40e3)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_error(times, freqs, 2.444e9, 3.5e-6, 4e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_case(order):
+    cases = [{"side": 1, "phase": 1e-9, "settle": 2.9e-6, "error": 400e3},
+             {"side": -1, "phase": -1e-9, "settle": 1.1e-6, "error": 5e3},
+             {"side": 1, "phase": 0.0, "settle": 2.9e-6, "error": 600e3}][::order]
+    worst = measure.slowest(cases)
+    assert worst["phase"] == 0.0 and worst["error"] == 600e3
+    with pytest.raises(measure.MeasureError):
+        measure.slowest([])
+    with pytest.raises(measure.MeasureError):
+        measure.slowest(cases + [{"side": 1, "phase": 0.0, "settle": float("nan"), "error": 1.0}])
+    with pytest.raises(measure.MeasureError):
+        measure.slowest(cases + [{"side": 1, "phase": 0.0, "error": 1.0}])
 
 
 def test_secant_and_power():

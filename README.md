@@ -10,7 +10,7 @@ A new user types two commands:
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages that the project imports, builds the gm/ID tables, the logic and the drawn core into `build/`, and runs the whole loop on transistors at typical, locking at 2444 MHz from a 60 mV start (about 50 CPU-minutes). Each ngspice run is listed as it ends, a long one every 3 minutes while it runs, and the settling plot goes to `build/plots/settle_tt.png`. signoff's rows at tt end the run, and make reports `Error 1` (exit status 2) if one of them is missed. |
+| `make sim` | installs the Python packages that the project imports, builds the gm/ID tables, the logic and the drawn core into `build/`, and runs the whole loop on transistors at typical at 2444 MHz, from Vctrl and Cz 60 mV from lock and released by the logic (about 50 CPU-minutes). Each ngspice run is listed as it ends, a long one every 3 minutes while it runs, and the settling plot goes to `build/plots/settle_tt.png`. signoff's rows at tt end the run, and make reports `Error 1` (exit status 2) if one of them is missed. |
 | `make test` | runs the tests exactly as CI does: pytest, then `signoff run` on every configuration in `signoff/` |
 
 `make bench-NAME CORNER=ss_hot` runs one bench at one corner, `make powerup CHANNEL=2470

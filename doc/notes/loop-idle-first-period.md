@@ -6,6 +6,7 @@ capacitors holding the start, Cp shared its charge with Cz through Rz in that pe
 (a time constant near 30 ns), and only about a quarter of the 60 mV start was left when the
 pump began.
 
-The settle bench holds Cp and Cz at their start voltages until 1 ns before the second edge
-and checks the state at that edge (57 to 60 mV on Vctrl, under 2 mV on Vz). The settling time
-is counted from the first reference edge, which makes it 38 ns longer than the loop's own.
+The settle bench holds Cp and Cz together at the start voltage until the logic releases the
+pump, so the two share no charge, and checks both at the second edge (57 to 63 mV from lock,
+on one side). The settling time is counted from the first reference edge, which makes it 38 ns
+longer than the loop's own.

@@ -12,5 +12,5 @@ and the bank switches add a second drift of about 2 MHz over 150 ns.
 
 We now start every loop run from the oscillator's running state, taken from a 250 ns run of
 the oscillator, its buffer and the bias alone, and hold the control node and Cz from the
-bench until 1 ns before the first compared reference edge. Vlock runs hold the control node
+bench until the logic releases the pump. Vlock runs hold the control node
 through 1 kOhm for the whole run, which leaves the ripple at twice the VCO frequency in place.

@@ -98,10 +98,11 @@ The settle bench runs the model from its own start. The oscillator is a line thr
 at the bench's Vlock with the bench's Kvco. The pump is the bench's Icp with the charge of its
 two or three block runs, moved so that it delivers nothing at the skew where the transistors
 locked. Two short runs at Vlock give the filter with its loads and the varactor lag, as in the
-model bench. Both filter nodes are held at the transistors' offsets at the first compared edge
-until 1 ns before it, as the transistor run holds them, and the oscillator's start is moved until
-the first fdiv edge falls where the transistors' did. Both records are then measured by the
-same code.
+model bench. Before the transistor run, the model runs both sides of the 60 mV start at eight
+release phases over one divclk period, and the transistors take its slowest case. For the
+agreement, both filter nodes are held at the transistors' start until the logic releases the
+pump, as the transistor run holds them, and the oscillator's start is moved until the first
+fdiv edge falls where the transistors' did. Both records are then measured by the same code.
 
 ### Pump charge into the filter
 
@@ -135,8 +136,8 @@ from that record's start, with the charge of these runs, was:
 The reach of the table matters most, and the filter's load brings the rest. So
 `benches/pump_charge.sp` now drives the loop filter and the oscillator with its tail off, with
 vctrl as the current probe, and the settle bench's first block run lies 250 ps below the
-driver's lag, about 100 ps past the zero on the settling side. Its aim for the start is then the
-zero that the loop reaches. The model bench takes its charge table from the same deck.
+driver's lag, about 100 ps past the zero on the settling side. The model bench takes its charge
+table from the same deck.
 
 ## What the model leaves out
 

@@ -46,11 +46,11 @@ before the change below):
 | tt, 2418 MHz | -45.8 | -36.6 | -38.4 |
 | tt, 2470 MHz | 74.7 | 9.5 | 7.2 |
 
-The settle bench therefore takes its phase aim from the block alone. Up to five block runs of
-three reference periods look for the skew of zero charge, the second with three times Icp as
-its slope and the later ones with the secant through the two runs nearest zero. The held
-whole-netlist runs are gone, and the start is aligned on the whole netlist as before. The
-bench prints `aim_error_ps`, the aim less the phase that the loop locks at in its own run.
+The settle bench therefore takes the skew of zero charge from the block alone. Up to five
+block runs of three reference periods look for it, the second with three times Icp as its
+slope and the later ones with the secant through the two runs nearest zero, and they give the
+model its charge table. The held whole-netlist runs are gone. The bench prints
+`block_zero_ps` beside `lock_phase_ps`, the phase that the loop locks at in its own run.
 
 ## Consequence for the loop
 
