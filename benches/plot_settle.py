@@ -47,7 +47,7 @@ def main():
     bottom.set_ylabel("mean Vctrl (V)")
     bottom.set_xlabel("time after the releasing reference edge (us)")
     bottom.grid(True)
-    top.set_title(f"Settling at {channel / 1e6:.0f} MHz, Vctrl and Cz 60 mV from lock, tt "
+    top.set_title(f"Settling at {channel / 1e6:.0f} MHz, Vctrl and Cz 60 mV from lock, tt\n"
                   f"({sys.argv[4]})", fontsize=10)
     figure.tight_layout()
     figure.savefig(sys.argv[3])

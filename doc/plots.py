@@ -44,7 +44,7 @@ def settling(run, label):
     axis.set_ylim(-3000, 3000)
     axis.set_xlabel("time after the releasing reference edge (us)")
     axis.set_ylabel("f - 2444 MHz (kHz)")
-    axis.set_title(f"Settling, Vctrl and Cz 60 mV from lock, transistors ({label})", fontsize=10)
+    axis.set_title(f"Settling, Vctrl and Cz 60 mV from lock, transistors\n({label})", fontsize=10)
     axis.legend(fontsize=7, ncol=2)
     axis.grid(True)
     save(figure, "datasheet_settling.png")

@@ -60,20 +60,22 @@ its reset test runs in Icarus.
 
 ## Results
 
-CI on a clean clone (`bash .ci/run` with an empty HOME, commit a2a1c1d, begun 2026-12-21 at
-19:26 on 8 cores) ran to its end in 83 minutes and ended `SIGNOFF PASS` on all three
-configurations: every row met its limit, the stretch reference_spur row is printed as missed,
-and all three faults were caught. Figures are the worst over the corners that each row names,
-on transistors (cp_core and ota from their extraction, every other block from its schematic)
-or from the real-number model.
+CI on a clean clone (`bash .ci/run` with an empty HOME, commit 567dace, begun 2026-12-22 at
+16:32 on 8 cores) ran to its end in 102 minutes and exited 0. chortune ended `SIGNOFF OPEN`:
+the settling, locked_error, channels_locked and model_agreement rows are not met from the
+settling start, Vctrl and Cz 60 mV from lock and released by the logic, and all four are in
+`signoff/pending`; every other row met its limit, the stretch reference_spur row is printed as
+missed, and all three faults were caught. cp_core and ota ended `SIGNOFF PASS`. Figures are
+the worst over the corners that each row names, on transistors (cp_core and ota from their
+extraction, every other block from its schematic) or from the real-number model.
 
 | Row | Figure | Limit | Worst figure (where) | Run |
 |---|---|---|---|---|
-| settling | `settle.settle_us` | <= 1.5 us | 0.850 us at ss_cold; 0.839 at tt, 0.833 at ss_hot, 0.792 at ff_hot | CI run |
-| locked_error | `settle.error_khz` | <= 100 kHz | 4.68 kHz at ss_hot; 0.10 at tt, 1.64 at ss_cold, 4.06 at ff_hot | CI run |
+| settling | `settle.settle_us` | <= 1.5 us | not met: not within 100 kHz by the record's end at 2 us at any corner (settle_us reads 2.0) | CI run |
+| locked_error | `settle.error_khz` | <= 100 kHz | not met: 1086 kHz at ss_hot; 850 at tt, 896 at ss_cold, 953 at ff_hot | CI run |
 | power | `settle.power_mw` | <= 24 mW, tt | 13.47 mW | CI run |
-| model_agreement | `settle.model_error_pct` | <= 15 %, tt | 13.03 % (model 0.730 us against 0.839 us) | CI run |
-| channels_locked | `lock.error_khz` | <= 100 kHz, tt | 2.40 kHz at 2418 MHz; 0.74 at 2470 MHz | CI run |
+| model_agreement | `settle.model_error_pct` | <= 15 %, tt | no value: the transistors do not settle in their record; from their start the model settles in 3.39 us and is 711 kHz off from 1.5 to 2 us, against their 850 kHz | CI run |
+| channels_locked | `lock.error_khz` | <= 100 kHz, tt | not met: 930 kHz at 2418 MHz, 882 at 2470 MHz | CI run |
 | last_step_code | `search.code_error` | <= 1 codes | 1 at ss_cold; 0 at the others | CI run |
 | last_step_time | `search.step_us` | <= 0.8 us | 0.7307 us at ff_hot | CI run |
 | search_time | `model.search_us` | <= 3.5 us | 3.213 us at every corner (model) | CI run |
@@ -103,40 +105,42 @@ or from the real-number model.
 | bias_current | `bias.current_ua` | <= 400 uA | 361.2 uA at ff_hot | CI run |
 | bias_core_stability | `bias.core_pm_deg` | >= 60 deg | 76.7 deg at ss_cold | CI run |
 | vvar_stability | `bias.vvar_pm_deg` | >= 60 deg | 80.6 deg at ff_hot | CI run |
-| settle_start_phase | `settle.start_offset_ps` | -50 to 50 ps | 8.5 ps at ff_hot; 2.1 at tt, -7.1 at ss_cold, -6.3 at ss_hot | CI run |
 | search_count | `search.count_error` | <= 1 counts | 0.662 counts at ff_hot | CI run |
 
-The settle bench's start and phase aim, from the same CI run (10 ps step):
+The settling rows start with Vctrl and Cz together 60 mV from the loop's locked voltage, as
+the hold leaves the filter after the search, and the logic releases the loop. The first fdiv
+edge lands anywhere within a divclk period against the reference, so the bench's model first
+runs both sides at eight release phases, and the transistors take its slowest case. From the
+same CI run (10 ps step):
 
-| Run | Band | Start Vctrl from lock | Start Vz | Aim against the locked phase | Start offset | Model against transistors | Preparation + main, CPU-minutes |
-|---|---|---|---|---|---|---|---|
-| settle tt | 6 | 58.9 mV | 0.64 mV | -6.6 ps | 2.1 ps | 0.730 against 0.839 us | 9.1 + 36.4 |
-| settle ss_cold | 2 | 58.7 mV | 0.70 mV | -11.8 ps | -7.1 ps | 0.685 against 0.850 us | 9.2 + 34.2 |
-| settle ss_hot | 2 | 59.8 mV | 0.38 mV | -6.8 ps | -6.3 ps | 0.832 against 0.833 us | 9.0 + 33.1 |
-| settle ff_hot | 12 | 60.1 mV | 0.80 mV | 4.1 ps | 8.5 ps | 0.889 against 0.792 us | 10.4 + 36.3 |
-| lock 2418 MHz | 8 | 59.7 mV | 0.42 mV | -4.3 ps | 19.5 ps | 0.778 against 0.783 us | 10.7 + 34.3 |
-| lock 2470 MHz | 5 | 59.3 mV | 0.68 mV | -1.4 ps | 5.9 ps | 0.735 against 0.799 us | 9.1 + 37.1 |
+| Run | Band | Start Vctrl, Vz from lock | First fdiv edge after its reference | Model, slowest of 16 | Transistors | Mean error from 1.5 to 2 us | Model from the transistors' start | Preparation + main, CPU-minutes |
+|---|---|---|---|---|---|---|---|---|
+| settle tt | 6 | +60.1, +59.1 mV | 1.96 ns | 3.38 us | not within 100 kHz by 2 us | 850 kHz | 3.39 us, 711 kHz | 11.7 + 40.6 |
+| settle ss_cold | 2 | +59.5, +59.1 mV | 2.00 ns | 3.68 us | not within 100 kHz by 2 us | 896 kHz | 3.69 us, 784 kHz | 12.0 + 40.0 |
+| settle ss_hot | 2 | +60.3, +58.8 mV | 2.00 ns | 3.96 us | not within 100 kHz by 2 us | 1086 kHz | 3.97 us, 872 kHz | 13.4 + 38.5 |
+| settle ff_hot | 12 | +59.6, +59.2 mV | 1.91 ns | 3.03 us | not within 100 kHz by 2 us | 953 kHz | 3.03 us, 561 kHz | 13.4 + 39.8 |
+| lock 2418 MHz, tt | 8 | +58.5, +58.8 mV | 1.96 ns | 3.44 us | not within 100 kHz by 2 us | 930 kHz | 3.44 us, 699 kHz | 11.7 + 40.2 |
+| lock 2470 MHz, tt | 5 | +58.7, +59.0 mV | 1.96 ns | 3.41 us | not within 100 kHz by 2 us | 882 kHz | 3.41 us, 701 kHz | 13.9 + 39.9 |
 
-The block runs drive the loop filter and the idle oscillator, where the pump gives about 0.8 of
-Icp a second of skew near lock against 0.92 into a held node at tt, and the first of them lies
-past the zero on the settling side (`doc/notes/model.md`). The phase aim lies within 13 ps of
-the phase at which each run locks, and the start offsets read -7 to 20 ps. The model is
-compared with the transistors at tt only, where it is 13.0% short; at ss_cold it is 19% short.
-
-Against the CI run of commit acb342f, where mc reached the prescaler 1.0 ns earlier, settling
-moved by -23 to +24 ns (0.815 to 0.839 us at tt). The frequency crosses the 100 kHz band on a
-slow tail, about 0.4 kHz a nanosecond at tt, and the tail of this run lies 7 to 11 kHz further
-from the channel between 0.55 and 1 us, so the crossing comes 24 ns later. The 10 ps settle run
-of the time-step comparison below, on the earlier commit, gave 0.815 us and 10.6% again.
-The plot below is `benches/plot_settle.py` on the tt settle record.
+The settling, locked_error and channels_locked rows are therefore missed at every corner and
+channel from this start, and model_agreement has no value, since the transistors give no
+settling time inside their 2 us record; `settle_us` reads 2.0, the record's end. The slowest
+case is the start above lock with the first edge about 2 ns late; the model's kindest case,
+below lock, still takes 1.59 (ff_hot) to 2.58 us (ss_hot). At tt the frequency crosses the
+channel near 0.57 us, reaches 2.1 MHz below it at 0.9 us and is 0.73 MHz below at 2 us: the
+start's charge on Cz and the release's phase step come back through the closed-loop pole
+beside the filter's zero, Rz Cz = 0.9 us at tt. Three attempts at a repair in the model, and the
+best of them once on transistors at tt, are in `doc/notes/settle-start-at-rest.md`; none is
+built. The plot below is `benches/plot_settle.py` on the tt settle record.
 
 ![Settling at 2444 MHz, tt](doc/plots/settle_tt.png)
 
 ## Time step
 
 Whole-loop runs (settle, lock, search) use a 10 ps step limit, and the oscillator sweeps of the
-loop and bands benches 8 ps. Two settle runs at tt on the same commit (7b915f5), each with
-Vlock, the band and the start found at its own step (`signoff sim` with `--max-step` on the
+loop and bands benches 8 ps. Two settle runs at tt on the same commit (7b915f5), from the
+bench's earlier start (Cz at lock, the first edge aimed at the locked phase), each with Vlock,
+the band and the start found at its own step (`signoff sim` with `--max-step` on the
 settle command, 2026-12-21), compare it with 4 ps:
 
 | Step limit | Band | Vlock | settle_us | error_khz | CPU minutes (preparation + main) |
@@ -156,30 +160,34 @@ step that holds.
 
 Minutes of each bench in that CI run, from its run folders' file times (`doc/cpu_table.py`),
 and for the command benches that count it, the CPU time of their ngspice and model runs. Every
-ngspice run keeps to one thread. Ten whole-loop runs started at once on `nproc` = 8, so their
-file times lie about 30% above their CPU time.
+ngspice run keeps to one thread. Ten whole-loop runs started at once on `nproc` = 8, and for
+the first 49 minutes one more single-thread ngspice run of a repair trial shared the machine,
+so file times lie about 40% above CPU time, and the CPU times themselves lie about 23% above
+those of the same runs four at a time (the settle runs' main runs took 31 to 33 CPU-minutes
+then, outside CI on the same tree, and 39 to 41 here).
 
 | Bench | Runs | Minutes (file times) | CPU minutes |
 |---|---|---|---|
-| settle | 4 | 233 | 178 |
-| search | 4 | 137 | 108 |
-| lock | 2 | 119 | 91 |
-| loop | 4 | 48 | |
-| bands | 4 | 35 | |
-| cp | 120 | 35 | |
-| model | 4 | 29 | 30 |
+| settle | 4 | 292 | 209 |
+| search | 4 | 203 | 148 |
+| lock | 2 | 145 | 106 |
+| loop | 4 | 50 | |
+| model | 4 | 36 | 39 |
+| bands | 4 | 36 | |
+| cp | 120 | 30 | |
 | prescaler | 4 | 16 | |
-| startup | 4 | 8 | |
-| flow | 1 | 4 (two threads) | |
-| pfd, vco, ota, vco_noise, bias, hold, logic, reset | 30 | 5 | |
-| all bench runs | 177 | 670 | |
+| startup | 4 | 10 | |
+| flow | 1 | 5 (two threads) | |
+| pfd, vco, ota, vco_noise, bias, hold, logic, reset | 26 | 7 | |
+| all bench runs | 177 | 829 | |
 
-The three faults took another 12 minutes of signoff's time. The whole of CI took 83 minutes of
-wall time, of which 70 from the first bench file to the last. That is inside CI's 120 minute
-limit but over the 75 minute and 400 CPU-minute budget, and far over the 30 minute aim. The ten
-whole-loop runs alone take 377 CPU-minutes, and a 2-core machine would need about 4.5 hours, so it
-cannot finish CI within 120 minutes. The pump bench is in the configuration but no row reads
-its figures, so `signoff run` leaves it out; the loop bench runs the same deck for its margin.
+The three faults took another 13 minutes of signoff's time. The whole of CI took 102 minutes
+of wall time, of which 87 from the first bench file to the last. That is inside CI's 120
+minute limit but over the 75 minute and 400 CPU-minute budget, and far over the 30 minute aim.
+The ten whole-loop runs alone take 463 CPU-minutes here, and a 2-core machine would need about
+4 hours for them, so it cannot finish CI within 120 minutes. The pump bench is in the
+configuration but no row reads its figures, so `signoff run` leaves it out; the loop bench
+runs the same deck for its margin.
 
 ## Running it
 

@@ -56,22 +56,25 @@ process.
 
 ## Results
 
-Worst figure over the four corners unless a corner is named, from the CI run of 2026-12-21 on
-commit a2a1c1d (10 ps step in the whole-loop runs), which ended `SIGNOFF PASS`. Source: X is
+Worst figure over the four corners unless a corner is named, from the CI run of 2026-12-22 on
+commit 567dace (10 ps step in the whole-loop runs), which ended `SIGNOFF OPEN`: the settling,
+locked-error, outer-channel and model-agreement rows are not met. They start with Vctrl and Cz
+together 60 mV from the loop's locked voltage, as the hold leaves the filter after the search,
+released by the logic at the slowest release phase that the model finds. Source: X is
 transistors with the extracted pump and OTA, S is schematic transistors, M the real-number
 model.
 
 | Quantity | Limit | Figure | Source |
 |---|---|---|---|
-| Settling to 100 kHz at 2444 MHz from a 60 mV start | 1.5 us | 0.850 us (ss_cold) | X |
-| Locked error at 2444 MHz, 1.5 to 2 us | 100 kHz | 4.68 kHz (ss_hot) | X |
-| Locked error at 2418 and 2470 MHz, tt | 100 kHz | 2.40 kHz (2418 MHz) | X |
+| Settling to 100 kHz at 2444 MHz, from Vctrl and Cz 60 mV from lock, released by the logic | 1.5 us | not met from this start: not within 100 kHz by 2 us at any corner | X |
+| Locked error at 2444 MHz, 1.5 to 2 us, same start | 100 kHz | not met: 1086 kHz (ss_hot), 850 kHz at tt | X |
+| Locked error at 2418 and 2470 MHz, tt, same start | 100 kHz | not met: 930 kHz (2418 MHz), 882 kHz (2470 MHz) | X |
 | Power, locked at 2444 MHz, tt | 24 mW | 13.5 mW | X |
 | Last search step, code error | 1 code | 1 (ss_cold) | S |
 | Last search step, time | 0.8 us | 0.731 us | S |
 | Band search after power-up, every channel | 3.5 us | 3.21 us | M |
 | Lock within 100 kHz after power-up, every channel | 10 us | 8.32 us (ss_hot) | M |
-| Model settling against the transistors, tt | 15 % | 13.0 % | M, X |
+| Model settling against the transistors, tt, same start | 15 % | no value: the transistors do not settle by 2 us; the model takes 3.39 us from their start | M, X |
 | Reference spur (stretch, estimate) | -55 dBc | -50.6 dBc (ss_cold), not met | M |
 | Channel inside a band, margin | 0 MHz | 33.0 MHz (ss_cold) | S |
 | Band overlap | 30 % of a step | 288 % (ss_cold) | S |
@@ -89,8 +92,10 @@ model.
 
 ## Curves
 
-Settling at the four corners and the model's power-up at tt after the search, from the CI run
-above:
+Settling at the four corners from Vctrl and Cz 60 mV above lock, released at the slowest
+phase, and the model's power-up at tt after the search, from the CI run above. At every corner
+the frequency is still 0.6 to 0.8 MHz below the channel at 2 us; the start's charge on Cz
+returns through the closed-loop pole beside the filter's zero (`doc/notes/settle-start-at-rest.md`).
 
 ![settling](plots/datasheet_settling.png)
 ![model power-up](plots/datasheet_model_powerup.png)
@@ -151,7 +156,7 @@ Every figure here comes from simulation with the kit's models. What has not been
 - Mismatch is sampled for the pump alone (30 fixed-seed samples a corner). The oscillator,
   divider, search and bias run at their nominal devices.
 - Settling and locked error are shown at 2444 MHz at the four corners, and on 2418 and
-  2470 MHz at tt only.
+  2470 MHz at tt only, each from its slowest release phase; none meets its row.
 - The search and lock times after power-up (3.5 and 10 us) rest on the model at every
   channel and corner. The whole top level on transistors has been powered up once, at tt on
   2470 MHz.

@@ -9,10 +9,10 @@ misses the row at every corner.
 
 ## What was run
 
-The settle bench on the working tree at the four corners, outside CI (`signoff sim
-signoff/chortune.toml settle --corner C`, 2026-12-22, 10 ps step). Before each transistor run
-the bench's own model runs both sides of the start at eight release phases over one divclk
-period:
+The settle bench at the four corners (`signoff sim signoff/chortune.toml settle --corner C`,
+2026-12-22, 10 ps step), and again in the CI run of commit 567dace, which printed the same
+figures. Before each transistor run the bench's own model runs both sides of the start at eight
+release phases over one divclk period:
 
 | Corner | Band | Model, slowest case | Model, kindest case | Transistors from the slowest case |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ takes about Rz Cz, 0.9 us, whatever the pump does.
 
 Each was run in a scratch copy of the real-number model, filled with the parameter package
 that the settle bench of each corner wrote (Rz, Cz, Cp, Icp, Kvco, charge table, varactor lag),
-over both sides and the eight release phases. None was built on transistors. The fast mode
+over both sides and the eight release phases. None was built into the circuit. The fast mode
 runs from the release to a reference edge plus 15 ns, after the pump's pulses, at 6 to 24
 reference periods.
 
@@ -55,26 +55,31 @@ reference periods.
    far past the pump's range, with 1.4 and 2.4 mA pump currents.
 2. Gear shift with the release aligned to the reference, the first fdiv edge within 0.5 ns of
    its reference edge (the four sweep cases from -0.48 to +0.21 ns), as a prescaler restarted
-   by the reference edge would give. k = 3 for 24
-   periods: 1.16 us at tt, 2.21 us at ss_hot. k = 4 for 24 periods: 1.10 us at tt and 1.28 us
+   by the reference edge would give. k = 3 for 24 periods: 1.16 us at tt, 2.21 us at ss_hot. k = 4 for 24 periods: 1.10 us at tt and 1.28 us
    at ss_hot, with 2.4 mA pump currents and Vctrl from -0.65 to +0.47 V from lock.
 3. Split Cz: three quarters of Cz held on a buffered copy of Vctrl during the fast mode, so
    that the loop moves only the quarter left in it, then switched back onto Vz. With Rz doubled
    and Icp unchanged (the same phase margin at 2 MHz), 18 periods gave 1.36, 1.36, 1.49 and
    1.29 us (tt, ss_hot, ff_hot, ss_cold), while 16 periods gave 2.58 us and 20 periods 1.51 us
-   at ss_hot. With
-   Rz unchanged and Icp times four, 16 to 20 periods gave 0.84 to 1.22 us with an ideal copy.
-   The copy's offset returns through the slow pole once Cz is whole again: 2 mV gave up to
-   1.50 us (ff_hot), 5 mV 1.62 us at tt and 2.07 us at ff_hot, and the first pulse of four times
-   Icp moved Vctrl from -0.37 to +0.88 V from lock, past the pump's range.
+   at ss_hot. The copy's offset returns through the slow pole once Cz is whole again: 2 mV of
+   it gave 1.91 us at ss_hot (18 periods). With Rz unchanged and Icp times four, 16 to 20
+   periods gave 0.84 to 1.22 us with an ideal copy, up to 1.50 us (ff_hot) with 2 mV of offset
+   and 1.62 us at tt and 2.07 us at ff_hot with 5 mV, and the first pulse of four times Icp
+   moved Vctrl from -0.37 to +0.88 V from lock, past the pump's range. The first form
+   (Rz doubled, 18 periods) was also run on transistors at tt, once: the settle bench's tt
+   deck from the slowest release phase, with the filter split by ideal switches and Cz's
+   three quarters driven from an ideal copy of Vctrl through 500 ohm (a scratch run of
+   2026-12-22). The loop was within 100 kHz from 1.25 us, but sat 78 to 97 kHz above the
+   channel from 1.4 to 2 us (88 kHz mean from 1.5 to 2 us), the part of Cz that came back a
+   little off; a millivolt of copy error starts about 150 kHz more of such a tail.
 
 ## What a repair needs
 
-From the attempts, a fast mode meets the row only where three things hold together: the
-release aligned to the reference within a fraction of a nanosecond (a prescaler that the
-reference restarts), the pump's extra current kept within its compliance, and any part of Cz
-that the loop does not move itself brought to within about 2 mV of Vz, at every corner and
-with mismatch. That is a restartable prescaler, a switched pump leg in the drawn core, an
-offset-cancelled buffer that drives about 37 pF, switches on Cz and Rz, and a counter in the
-logic, each with its own benches. It was not built, and the row stays unmet in
+From the attempts, a fast mode could meet the row only with any part of Cz that the loop does
+not move itself brought back within about 2 mV of Vz, at every corner and with mismatch, and
+with any extra pump current kept within the pump's range, which needs the release aligned to
+the reference within a fraction of a nanosecond (a prescaler that the reference restarts).
+That is an offset-cancelled buffer that drives about 37 pF, switches on Cz and Rz and a
+counter in the logic, and for a faster pump a switched leg in the drawn core and a restartable
+prescaler, each with its own benches. It was not built, and the row stays unmet in
 `signoff/pending` with the figures of the CI run.
