@@ -573,20 +573,14 @@ def settle(corner, channel, length=2.0e-6):
 
     # The start against the loop's own locked value: Vctrl's mean over the last 0.5 us less
     # what the frequency still misses there over Kvco. Vz is no measure of it while the loop
-    # is off its channel, since the current through Rz then holds Vz away from Vctrl. A short
-    # run has no locked value, and checks its start against the oscillator's Vlock.
+    # is off its channel, since the current through Rz then holds Vz away from Vctrl.
     cycles = vco_cycles(data)
     end = (data["time"] >= start + length - 0.5e-6) & (data["time"] <= start + length)
-    if length >= 2e-6:
-        locked_vctrl = measure.locked_voltage(
-            float(np.mean(data["v(vctrl)"][end])),
-            measure.mean_frequency(cycles, start + length - 0.5e-6, start + length), channel,
-            kvco)
+    locked_vctrl = measure.locked_voltage(
+        float(np.mean(data["v(vctrl)"][end])),
+        measure.mean_frequency(cycles, start + length - 0.5e-6, start + length), channel, kvco)
     vctrl, vz, phase = held_start(data, corner.vdd)
-    if length < 2e-6:
-        problems = measure.check_start(vctrl, vz, vlock, side)
-    else:
-        problems = measure.check_start(vctrl, vz, locked_vctrl, side, over=0.003)
+    problems = measure.check_start(vctrl, vz, locked_vctrl, side, over=0.003)
     if abs(phase - aim) >= 50e-12:
         problems.append(f"first fdiv edge {(phase - aim) * 1e12:.0f} ps from its aim")
     if problems:
@@ -612,12 +606,6 @@ def settle(corner, channel, length=2.0e-6):
     }
     figures.update({f"model_sweep_{'above' if s > 0 else 'below'}_us": max(
         case["settle"] for case in sweep if case["side"] == s) * 1e6 for s in SIDES})
-    if length < 2e-6:
-        # a short run checks the start only
-        figures.update({"start_vctrl_mv": 1e3 * (vctrl - vlock), "start_vz_mv": 1e3 * (vz - vlock),
-                        "preparation_cpu_min": (aligned - cpu_start) / 60})
-        return figures, data
-
     ref_edges, fdiv_edges = first_edges(data, corner.vdd)
     compared = ref_edges[1:]
     mids, freqs = measure.period_frequency(cycles, compared)
@@ -706,10 +694,8 @@ class ModelLoop:
         })
         self.executable = None
 
-    def build(self, shift):
-        """The package with the charge table moved by 'shift', and the compiled testbench."""
-        import parameters
-
+    def charge_table(self, shift):
+        """The block runs' charge against skew, moved by 'shift'."""
         table = []
         for skew, charge in sorted(self.points):
             if not table or skew - table[-1][0] > 2e-12:
@@ -718,9 +704,6 @@ class ModelLoop:
             raise SystemExit("model: fewer than two distinct block runs for the charge table")
         self.values.update({"CHARGE_SKEW": [skew for skew, _ in table],
                             "CHARGE": [charge for _, charge in table]})
-        self.folder.mkdir(parents=True, exist_ok=True)
-        parameters.write_package(self.folder, self.values)
-        self.executable = self.simulate.compile_model(self.folder, "settle_tb")
 
     def run(self, name, first_ref, release, vctrl, vz, start_delay, stop):
         index = self.parameters.CHANNELS.index(self.channel)
@@ -730,7 +713,10 @@ class ModelLoop:
 
     def worst_start(self, first_ref, release, length):
         """Settling of both sides over SWEEP_PHASES release phases, and the slowest case."""
-        self.build(0.0)
+        self.charge_table(0.0)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.parameters.write_package(self.folder, self.values)
+        self.executable = self.simulate.compile_model(self.folder, "settle_tb")
         cases = []
         for side in SIDES:
             for step in range(SWEEP_PHASES):
@@ -757,8 +743,8 @@ class ModelLoop:
         transistors settled, the charge table is moved so that it delivers nothing at the skew
         where they locked. The model runs SWEEP_LENGTH, so that it gives a settling time where
         the transistors have none in their record; the agreement figure needs both."""
-        self.build((figures["lock_phase_ps"] - figures["block_zero_ps"]) * 1e-12
-                   if "lock_phase_ps" in figures else 0.0)
+        self.charge_table((figures["lock_phase_ps"] - figures["block_zero_ps"]) * 1e-12
+                          if "lock_phase_ps" in figures else 0.0)
         try:
             record = self.simulate.settle_run(
                 self.folder, self.values, self.code, self.channel, first_ref,
@@ -770,8 +756,12 @@ class ModelLoop:
             mids, freqs = measure.period_frequency(record["vco"], record["ref"][1:])
             settled = measure.settled_or_end(mids, freqs, self.channel, 100e3,
                                              start + SWEEP_LENGTH)
-            error = measure.tail_error(mids, freqs, self.channel, start + length - 0.5e-6,
-                                       start + length)
+            tail = measure.tail_error(mids, freqs, self.channel, start + length - 0.5e-6,
+                                      start + length)
+            time, control = record["ripple"].T
+            near = (time >= record["ref"][1] - 2e-9) & (time < record["ref"][1])
+            if near.sum() < 10:
+                raise measure.MeasureError("too few Vctrl points before the first compared edge")
         except measure.MeasureError as error:
             raise SystemExit(f"model: {error}") from None
         if settled is None:
@@ -779,7 +769,8 @@ class ModelLoop:
                              "the start")
         model_us = (settled - start) * 1e6
         result = {"model_settle_us": model_us,
-                  "model_error_khz": error / 1e3,
+                  "model_error_khz": tail / 1e3,
+                  "model_start_vctrl_mv": 1e3 * (float(np.mean(control[near])) - self.vlock),
                   "model_start_phase_ps": 1e12 * (record["fdiv"][0] - record["ref"][1]),
                   "model_cp_pf": self.cp * 1e12,
                   "model_varactor_share": self.share,

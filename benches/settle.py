@@ -18,8 +18,6 @@ def main():
                         help="channel in MHz")
     parser.add_argument("--max-step", default=loop_run.MAX_STEP,
                         help="transient step limit of every whole-loop run, such as 4p")
-    parser.add_argument("--length-us", type=float, default=2.0,
-                        help="main run after the first compared edge; shorter runs check a start")
     args = parser.parse_args()
     channel = args.channel * 1e6
     if round(channel) not in {round(c) for c in loop_run.CHANNELS}:
@@ -28,7 +26,7 @@ def main():
     corner = loop_run.Corner.from_environment()
     corner.max_step = args.max_step
     started = time.time()
-    figures, _ = loop_run.settle(corner, channel, args.length_us * 1e-6)
+    figures, _ = loop_run.settle(corner, channel)
     figures["run_min"] = (time.time() - started) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
