@@ -60,8 +60,8 @@ its reset test runs in Icarus.
 
 ## Results
 
-CI on a clean clone (`bash .ci/run` with an empty HOME, commit 567dace, begun 2026-12-22 at
-16:32 on 8 cores) ran to its end in 102 minutes and exited 0. chortune ended `SIGNOFF OPEN`:
+CI on a clean clone (`bash .ci/run` with an empty HOME, commit 30d3d90, begun 2026-12-22 at
+18:39 on 8 cores, with the locked limits beside it) ran to its end in 95 minutes and exited 0. chortune ended `SIGNOFF OPEN`:
 the settling, locked_error, channels_locked and model_agreement rows are not met from the
 settling start, Vctrl and Cz 60 mV from lock and released by the logic, and all four are in
 `signoff/pending`; every other row met its limit, the stretch reference_spur row is printed as
@@ -115,7 +115,7 @@ same CI run (10 ps step):
 
 | Run | Band | Start Vctrl, Vz from lock | First fdiv edge after its reference | Model, slowest of 16 | Transistors | Mean error from 1.5 to 2 us | Model from the transistors' start | Preparation + main, CPU-minutes |
 |---|---|---|---|---|---|---|---|---|
-| settle tt | 6 | +60.1, +59.1 mV | 1.96 ns | 3.38 us | not within 100 kHz by 2 us | 850 kHz | 3.39 us, 711 kHz | 11.7 + 40.6 |
+| settle tt | 6 | +60.1, +59.1 mV | 1.96 ns | 3.38 us | not within 100 kHz by 2 us | 850 kHz | 3.39 us, 711 kHz | see CPU time |
 | settle ss_cold | 2 | +59.5, +59.1 mV | 2.00 ns | 3.68 us | not within 100 kHz by 2 us | 896 kHz | 3.69 us, 784 kHz | 12.0 + 40.0 |
 | settle ss_hot | 2 | +60.3, +58.8 mV | 2.00 ns | 3.96 us | not within 100 kHz by 2 us | 1086 kHz | 3.97 us, 872 kHz | 13.4 + 38.5 |
 | settle ff_hot | 12 | +59.6, +59.2 mV | 1.91 ns | 3.03 us | not within 100 kHz by 2 us | 953 kHz | 3.03 us, 561 kHz | 13.4 + 39.8 |
@@ -160,31 +160,28 @@ step that holds.
 
 Minutes of each bench in that CI run, from its run folders' file times (`doc/cpu_table.py`),
 and for the command benches that count it, the CPU time of their ngspice and model runs. Every
-ngspice run keeps to one thread. Ten whole-loop runs started at once on `nproc` = 8, and for
-the first 49 minutes one more single-thread ngspice run of a repair trial shared the machine,
-so file times lie about 40% above CPU time, and the CPU times themselves lie about 23% above
-those of the same runs four at a time (the settle runs' main runs took 31 to 33 CPU-minutes
-then, outside CI on the same tree, and 39 to 41 here).
+ngspice run keeps to one thread. Ten whole-loop runs started at once on `nproc` = 8, so their
+file times lie above their CPU time.
 
 | Bench | Runs | Minutes (file times) | CPU minutes |
 |---|---|---|---|
-| settle | 4 | 292 | 209 |
-| search | 4 | 203 | 148 |
-| lock | 2 | 145 | 106 |
-| loop | 4 | 50 | |
-| model | 4 | 36 | 39 |
-| bands | 4 | 36 | |
-| cp | 120 | 30 | |
-| prescaler | 4 | 16 | |
-| startup | 4 | 10 | |
-| flow | 1 | 5 (two threads) | |
-| pfd, vco, ota, vco_noise, bias, hold, logic, reset | 26 | 7 | |
-| all bench runs | 177 | 829 | |
+| settle | 4 | 271 | 210 |
+| search | 4 | 175 | 138 |
+| lock | 2 | 134 | 103 |
+| loop | 4 | 53 |  |
+| model | 4 | 34 | 36 |
+| bands | 4 | 42 |  |
+| cp | 120 | 41 |  |
+| prescaler | 4 | 17 |  |
+| startup | 4 | 11 |  |
+| flow | 1 | 5 (two threads) |  |
+| pfd, vco, ota, vco_noise, bias, hold, logic, reset | 26 | 9 | |
+| all bench runs | 177 | 791 | 487 in the four benches that count it |
 
-The three faults took another 13 minutes of signoff's time. The whole of CI took 102 minutes
-of wall time, of which 87 from the first bench file to the last. That is inside CI's 120
+The three faults took another 11 minutes of signoff's time. The whole of CI took 95 minutes
+of wall time, of which 83 from the first bench file to the last. That is inside CI's 120
 minute limit but over the 75 minute and 400 CPU-minute budget, and far over the 30 minute aim.
-The ten whole-loop runs alone take 463 CPU-minutes here, and a 2-core machine would need about
+The ten whole-loop runs alone take 451 CPU-minutes here, and a 2-core machine would need about
 4 hours for them, so it cannot finish CI within 120 minutes. The pump bench is in the
 configuration but no row reads its figures, so `signoff run` leaves it out; the loop bench
 runs the same deck for its margin.

@@ -57,7 +57,7 @@ process.
 ## Results
 
 Worst figure over the four corners unless a corner is named, from the CI run of 2026-12-22 on
-commit 567dace (10 ps step in the whole-loop runs), which ended `SIGNOFF OPEN`: the settling,
+commit 30d3d90 (10 ps step in the whole-loop runs), which ended `SIGNOFF OPEN`: the settling,
 locked-error, outer-channel and model-agreement rows are not met. They start with Vctrl and Cz
 together 60 mV from the loop's locked voltage, as the hold leaves the filter after the search,
 released by the logic at the slowest release phase that the model finds. Source: X is
