@@ -115,12 +115,12 @@ same CI run (10 ps step):
 
 | Run | Band | Start Vctrl, Vz from lock | First fdiv edge after its reference | Model, slowest of 16 | Transistors | Mean error from 1.5 to 2 us | Model from the transistors' start | Preparation + main, CPU-minutes |
 |---|---|---|---|---|---|---|---|---|
-| settle tt | 6 | +60.1, +59.1 mV | 1.96 ns | 3.38 us | not within 100 kHz by 2 us | 850 kHz | 3.39 us, 711 kHz | see CPU time |
-| settle ss_cold | 2 | +59.5, +59.1 mV | 2.00 ns | 3.68 us | not within 100 kHz by 2 us | 896 kHz | 3.69 us, 784 kHz | 12.0 + 40.0 |
-| settle ss_hot | 2 | +60.3, +58.8 mV | 2.00 ns | 3.96 us | not within 100 kHz by 2 us | 1086 kHz | 3.97 us, 872 kHz | 13.4 + 38.5 |
-| settle ff_hot | 12 | +59.6, +59.2 mV | 1.91 ns | 3.03 us | not within 100 kHz by 2 us | 953 kHz | 3.03 us, 561 kHz | 13.4 + 39.8 |
-| lock 2418 MHz, tt | 8 | +58.5, +58.8 mV | 1.96 ns | 3.44 us | not within 100 kHz by 2 us | 930 kHz | 3.44 us, 699 kHz | 11.7 + 40.2 |
-| lock 2470 MHz, tt | 5 | +58.7, +59.0 mV | 1.96 ns | 3.41 us | not within 100 kHz by 2 us | 882 kHz | 3.41 us, 701 kHz | 13.9 + 39.9 |
+| settle tt | 6 | +60.1, +59.1 mV | 1.96 ns | 3.38 us | not within 100 kHz by 2 us | 850 kHz | 3.39 us, 711 kHz | 11.5 + 40.5 |
+| settle ss_cold | 2 | +59.5, +59.1 mV | 2.00 ns | 3.68 us | not within 100 kHz by 2 us | 896 kHz | 3.69 us, 784 kHz | 11.8 + 40.2 |
+| settle ss_hot | 2 | +60.3, +58.8 mV | 2.00 ns | 3.96 us | not within 100 kHz by 2 us | 1086 kHz | 3.97 us, 872 kHz | 13.4 + 38.9 |
+| settle ff_hot | 12 | +59.6, +59.2 mV | 1.91 ns | 3.03 us | not within 100 kHz by 2 us | 953 kHz | 3.03 us, 561 kHz | 13.1 + 40.1 |
+| lock 2418 MHz, tt | 8 | +58.5, +58.8 mV | 1.96 ns | 3.44 us | not within 100 kHz by 2 us | 930 kHz | 3.44 us, 699 kHz | 11.8 + 38.2 |
+| lock 2470 MHz, tt | 5 | +58.7, +59.0 mV | 1.96 ns | 3.41 us | not within 100 kHz by 2 us | 882 kHz | 3.41 us, 701 kHz | 14.2 + 39.2 |
 
 The settling, locked_error and channels_locked rows are therefore missed at every corner and
 channel from this start, and model_agreement has no value, since the transistors give no
